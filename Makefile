@@ -1,0 +1,55 @@
+# ==============================================================================
+# Makefile : build, main job and tests of denflf
+# ==============================================================================
+
+COSIM_DIR := build/cosim
+COSIM_LIB := $(COSIM_DIR)/test_counter_cosim.so
+CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+JOBS      ?= $(shell nproc)
+AC_TT     := build/signoff/denflf.sim.ac/spec/ac/tt
+
+.PHONY: all response test pytest signoff cosim clean
+
+all: response
+
+# ------------------------------------------------------------------------------
+# Main job: synthesis and the trimmed response at tt
+# ------------------------------------------------------------------------------
+
+response: cosim
+	python3 design/flf.py --plot doc/flf_ideal.png
+	signoff sim signoff/denflf.toml ac --corner tt --samples 0
+	python3 design/plot_response.py $(AC_TT)/ac_trimmed.txt doc/response_tt.png
+
+# ------------------------------------------------------------------------------
+# Tests: unit tests, then sign-off on every configuration
+# ------------------------------------------------------------------------------
+
+test: pytest signoff
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff: cosim
+	@for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config -j $(JOBS) || exit 1; \
+	done
+
+# ------------------------------------------------------------------------------
+# Verilated counter for d_cosim
+# ------------------------------------------------------------------------------
+
+# vlnggen names its library after the first source ending in .v and leaves
+# the name empty for a .sv file, so the source is linked in under a .v name.
+cosim: $(COSIM_LIB)
+
+$(COSIM_LIB): rtl/test_counter.sv
+	rm -rf $(COSIM_DIR)
+	mkdir -p $(COSIM_DIR)
+	ln -s ../../rtl/test_counter.sv $(COSIM_DIR)/test_counter_cosim.v
+	cd $(COSIM_DIR) && ngspice vlnggen -- --top-module test_counter_cosim test_counter_cosim.v < /dev/null
+	test -f $@
+
+clean:
+	rm -rf build

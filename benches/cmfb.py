@@ -1,0 +1,105 @@
+# ==============================================================================
+# cmfb.py : common-mode loop phase margins of every transconductor
+# ==============================================================================
+
+import re
+
+import filter as bench
+import measure
+
+# The wrappers of the cells again, each with a 0 V source between the CMFB
+# amplifier and the sinks it drives (the break) and one in series with its
+# enable. ngspice keeps the first definition, so these stand in for the cells'
+# own wrappers while the transistors still come from the cells.
+PROBED = """\
+.subckt ota_gm outp outn inp inn on vdd vss vbp vbpc vbn vbnc vcm k=1
+von on onc dc 0
+vbrk cmo cmi dc 0 ac 0
+xcore outp outn inp inn sp sn cmo cmi onc vdd vss vbp vbpc vbn vbnc vcm ota_fc k={k}
+xrs sp sn vss ota_rs k={k}
+.ends ota_gm
+.subckt ota_osc outp outn inp inn on vdd vss vbp vbpc vbn vbnc vcm k=1
+von on onc dc 0
+vbrk cmo cmi dc 0 ac 0
+xcore outp outn inp inn src src cmo cmi onc vdd vss vbp vbpc vbn vbnc vcm ota_fc k={k}
+.ends ota_osc
+"""
+
+# transconductors driving each node, by instance in denflf
+NODES = {
+    "bp1": ["xb1.xia.xgm", "xb1.xd", "xb1.xt", "xgin", "xgf2", "xgf3"],
+    "lp1": ["xb1.xib.xgm"],
+    "bp2": ["xb2.xia.xgm", "xb2.xd", "xb2.xt", "xgc2"],
+    "bp3": ["xb3.xia.xgm", "xb3.xd", "xb3.xt", "xgc3"],
+    "out": ["xgs1", "xgs2", "xgs3", "xg0"],
+}
+FAMILIES = {
+    "integrator": ["xb1.xia.xgm", "xb1.xib.xgm"],
+    "damping": ["xb1.xd", "xb1.xt"],
+    "input": ["xgin", "xgc2", "xgc3"],
+    "feedback": ["xgf2", "xgf3"],
+    "summing": ["xgs1", "xgs2", "xgs3", "xg0"],
+}
+OFF_IN_TEST = {"xgin", "xgf2", "xgf3", "xgc2"}
+ON_IN_TEST_ONLY = {"xb1.xt", "xb2.xt", "xb3.xt"}
+
+
+def node_of(instance):
+    return next(node for node, drivers in NODES.items() if instance in drivers)
+
+
+def active(instance, mode):
+    if mode == "normal":
+        return instance not in ON_IN_TEST_ONLY
+    return instance not in OFF_IN_TEST and (instance == "xb1.xt" or instance not in ON_IN_TEST_ONLY)
+
+
+def case_control(instance, case, mode, vdd, data):
+    """Break one loop; for the loop alone, turn off the node's other drivers."""
+    lines = []
+    others = [other for other in NODES[node_of(instance)] if other != instance and active(other, mode)]
+    if case == "alone":
+        lines += [f"alter @v.xdut.{other}.von[dc] = {-vdd}" for other in others]
+    lines += [
+        f"alter @v.xdut.{instance}.vbrk[acmag] = 1",
+        "ac dec 20 1e4 1e10",
+        f"wrdata {data} v(xdut.{instance}.cmo) v(xdut.{instance}.cmi)",
+        f"alter @v.xdut.{instance}.vbrk[acmag] = 0",
+    ]
+    if case == "alone":
+        lines += [f"alter @v.xdut.{other}.von[dc] = 0" for other in others]
+    return lines
+
+
+def cmfb():
+    context = bench.Context()
+    vdd = float(re.search(r"(?m)^\.param vdd=(\S+)", context.header)[1])
+    margins = {}
+    for mode in ("normal", "test"):
+        cases, control = [], []
+        for family, instances in FAMILIES.items():
+            for instance in instances:
+                if not active(instance, mode):
+                    continue
+                # a sole driver has no other loop on its node
+                kinds = ["combined"] + ["alone"] * (len(NODES[node_of(instance)]) > 1)
+                for case in kinds:
+                    name = f"{family}_{instance.replace('.', '_')}_{case}_{mode}"
+                    data = context.folder / f"{name}.txt"
+                    cases.append((family, name, data))
+                    control += case_control(instance, case, mode, vdd, data)
+        osc = "{vdd}" if mode == "test" else "0"
+        bench.run(context, f"cmfb_{mode}", context.header, bench.fixture(16, source="idle", osc=osc),
+                  "\n".join(control), prelude=PROBED)
+        for family, name, data in cases:
+            freq, (cmo, cmi) = measure.read_ac(data, vectors=2)
+            margins[name] = (family, measure.phase_margin_deg(freq, -cmo / cmi))
+
+    values = {f"{name}_pm_deg": margin for name, (_, margin) in margins.items()}
+    for family in FAMILIES:
+        values[f"{family}_pm_deg"] = measure.worst([m for f, m in margins.values() if f == family], "min")
+    bench.report(values)
+
+
+if __name__ == "__main__":
+    bench.main(cmfb)

@@ -1,0 +1,190 @@
+# ==============================================================================
+# filter.py : whole-filter testbench decks and the trim search
+# ==============================================================================
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+F_CENTRE = 1.9975e6
+TRIM_BITS = 5
+
+# design transconductances of the first resonator's inputs, in units of gd
+K_IN, K_F2, K_F3 = 1.4213, 1.5407, 0.5353
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Run context
+# ------------------------------------------------------------------------------
+
+class Context:
+    """Header, netlist and run folder that signoff hands to a command bench."""
+
+    def __init__(self):
+        try:
+            self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+        except KeyError as error:
+            raise BenchError(f"{error.args[0]} is not set: run this bench through signoff") from None
+        except OSError as error:
+            raise BenchError(f"cannot read the header: {error}") from None
+        self.netlist.read_text()
+        self.runs = 0
+
+    def at_trim_conditions(self):
+        """The corner's header with 27 C and 1.2 V, as the tester trims."""
+        return with_conditions(self.header, temp=27, vdd=1.2)
+
+
+def with_conditions(header, temp, vdd):
+    text, count_temp = re.subn(r"(?m)^\.temp[ \t]+\S+[ \t]*$", f".temp {temp}", header)
+    text, count_vdd = re.subn(r"(?m)^\.param vdd=\S+[ \t]*$", f".param vdd={vdd}", text)
+    if count_temp != 1 or count_vdd != 1:
+        raise BenchError("the header holds no single .temp and .param vdd line to replace")
+    return text
+
+
+def code_bits(code):
+    if not isinstance(code, int) or not 0 <= code < 2 ** TRIM_BITS:
+        raise BenchError(f"trim code {code!r} is outside 0 to {2 ** TRIM_BITS - 1}")
+    return [(code >> bit) & 1 for bit in range(TRIM_BITS)]
+
+
+# ------------------------------------------------------------------------------
+# Fixture around the analog top
+# ------------------------------------------------------------------------------
+
+def fixture(code, source="ac", osc="0", clock=False):
+    """Pins of denflf driven through real source impedances, 2 pF load."""
+    lines = [
+        f"* code {code}",
+        f'.include "{ROOT}/circuits/denflf.sp"',
+        "vdd vdd 0 {vdd}",
+        "ven enp 0 {vdd}",
+        "ren enp en 1k",
+        f"vos osp 0 {osc}",
+        "ros osp osc_en 1k",
+    ]
+    if clock:
+        lines.append("vck ckp 0 pulse(0 {vdd} 0 1n 1n 30.25n 62.5n)")
+    else:
+        lines.append("vck ckp 0 0")
+    lines.append("rck ckp clk_ref 50")
+    for bit, level in enumerate(code_bits(code)):
+        lines += [f"vt{bit} t{bit}p 0 {{vdd*{level}}}", f"rt{bit} t{bit}p trim{bit} 1k"]
+    if source == "ac":
+        lines += ["vsp sp 0 dc 0.45 ac 0.5", "vsn sn 0 dc 0.45 ac -0.5"]
+    elif source == "tone":
+        lines += ["vsp sp 0 dc 0.45 sin(0.45 0.05 2e6)", "vsn sn 0 dc 0.45 sin(0.45 -0.05 2e6)"]
+    elif source == "idle":
+        lines += ["vsp sp 0 0.45", "vsn sn 0 0.45"]
+    else:
+        raise BenchError(f"unknown source {source!r}")
+    lines += [
+        "rsp sp inp 1k",
+        "rsn sn inn 1k",
+        "cload outp outn 2p",
+        "xdut inp inn outp outn en osc_en clk_ref slice trim0 trim1 trim2 trim3 trim4 vdd 0 denflf",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# ngspice
+# ------------------------------------------------------------------------------
+
+ERRORS = re.compile(r"(?im)^\s*(error\b.*|.*timestep too small.*|.*simulation\(s\) aborted.*|.*no such vector.*|"
+                    r".*could not be simulated.*|.*unable to open.*|.*too (few|many) parameters.*)$")
+
+
+def run(context, name, header, body, control, minutes=30, prelude=""):
+    """Write and run one deck in the run folder; any ngspice error is fatal."""
+    deck = context.folder / f"{name}.sp"
+    log = context.folder / f"{name}.log"
+    deck.write_text(f"* {name}\n{header}{prelude}.include \"{context.netlist}\"\n{body}"
+                    f".control\nset num_threads=1\n{control}\n.endc\n.end\n")
+    try:
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=context.folder, capture_output=True,
+                              text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{name}: ngspice ran longer than {minutes} minutes") from None
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    context.runs += 1
+    found = [match[0].strip() for match in ERRORS.finditer(text) if "osdi" not in match[0].lower()]
+    if done.returncode != 0 or found:
+        raise BenchError(f"{name}: ngspice failed ({found[:2] or 'exit code ' + str(done.returncode)}); see {log}")
+    return text
+
+
+def ac_response(context, name, header, code, start, stop, per_decade=400):
+    """Output, resonator outputs and pins of the whole filter in AC."""
+    data = context.folder / f"{name}.txt"
+    control = "\n".join([
+        "save outp outn inp inn xdut.v1p xdut.v1n xdut.v2p xdut.v2n xdut.v3p xdut.v3n",
+        f"ac dec {per_decade} {start} {stop}",
+        f"wrdata {data} v(outp)-v(outn) v(xdut.v1p)-v(xdut.v1n) v(xdut.v2p)-v(xdut.v2n) "
+        "v(xdut.v3p)-v(xdut.v3n) v(inp)-v(inn)",
+    ])
+    run(context, name, header, fixture(code), control)
+    freq, (out, v1, v2, v3, pins) = measure.read_ac(data, vectors=5)
+    return {"freq": freq, "out": out / pins, "v1": v1, "v2": v2, "v3": v3, "in": pins}
+
+
+def centre(context, name, header, code):
+    response = ac_response(context, name, header, code, 1.0e6, 4.0e6, per_decade=300)
+    return measure.centre_frequency(response["freq"], response["out"])
+
+
+# ------------------------------------------------------------------------------
+# Trim search
+# ------------------------------------------------------------------------------
+
+def trim_search(context, target=F_CENTRE):
+    """Bisect the transistor-level centre frequency at 27 C and 1.2 V.
+
+    fc rises with the code. The code nearest the target in log frequency is
+    returned with the table of codes tried.
+    """
+    header = context.at_trim_conditions()
+    tried = {}
+
+    def fc_of(code):
+        if code not in tried:
+            tried[code] = centre(context, f"trim_code{code}", header, code)
+        return tried[code]
+
+    low, high = 0, 2 ** TRIM_BITS - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if fc_of(middle) < target:
+            low = middle
+        else:
+            high = middle
+    best = min((low, high), key=lambda code: abs(math.log(fc_of(code) / target)))
+    return best, tried
+
+
+def report(values):
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main(bench):
+    try:
+        bench()
+    except (BenchError, measure.MeasureError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,108 @@
+# ==============================================================================
+# testmode.py : trimmed test oscillation counted by the co-simulated counter
+# ==============================================================================
+
+import math
+
+import filter as bench
+import measure
+
+T_EDGE = 6e-6
+T_STOP = 80e-6
+BITS = 16
+
+COUNTER = """\
+.model to_logic  adc_bridge in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay=10p fall_delay=10p
+.model to_supply dac_bridge out_low=0 out_high={{vdd}} out_undef={{0.5*vdd}} t_rise=100p t_fall=100p
+.model to_unit   dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=100p t_fall=100p
+.model counter   d_cosim simulation="{root}/build/cosim/test_counter_cosim.so" delay=10p
+acapture [slice test en clk_ref] [slice_d test_d en_d clk_d] to_logic
+acounter [slice_d test_d en_d clk_d] [osc_d done_d {count_d}] counter
+aosc [osc_d] [osc_logic] to_supply
+rosc osc_logic osc_en 1k
+areadout [done_d {count_d}] [done_v {count_v}] to_unit
+bcount count_v 0 v = {weights}
+cslice slice 0 5f
+"""
+
+
+def counter_lines():
+    count_d = " ".join(f"count_d{bit}" for bit in reversed(range(BITS)))
+    count_v = " ".join(f"count_v{bit}" for bit in reversed(range(BITS)))
+    weights = " + ".join(f"{2 ** bit}*v(count_v{bit})" for bit in range(BITS))
+    return COUNTER.format(root=bench.ROOT, count_d=count_d, count_v=count_v, weights=weights)
+
+
+def pins(code, order):
+    """en and test pins; order says which of the two rises at 6 us."""
+    first, second = ("en", "test") if order == "en_first" else ("test", "en")
+    lines = [
+        f"* code {code}",
+        f'.include "{bench.ROOT}/circuits/denflf.sp"',
+        "vdd vdd 0 {vdd}",
+        f"v{first} {first}p 0 {{vdd}}",
+        f"v{second} {second}p 0 pulse(0 {{vdd}} {T_EDGE} 2n 2n 1 2)",
+        "ren enp en 1k",
+        "rtest testp test 1k",
+        "vck ckp 0 pulse(0 {vdd} 0.5u 1n 1n 30.25n 62.5n)",
+        "rck ckp clk_ref 50",
+    ]
+    for bit, level in enumerate(bench.code_bits(code)):
+        lines += [f"vt{bit} t{bit}p 0 {{vdd*{level}}}", f"rt{bit} t{bit}p trim{bit} 1k"]
+    lines += [
+        "vsp sp 0 0.45", "vsn sn 0 0.45", "rsp sp inp 1k", "rsn sn inn 1k", "cload outp outn 2p",
+        "xdut inp inn outp outn en osc_en clk_ref slice trim0 trim1 trim2 trim3 trim4 vdd 0 denflf",
+    ]
+    return "\n".join(lines) + "\n" + counter_lines()
+
+
+def oscillation(context, code, order, fc):
+    data = context.folder / f"osc_{order}.txt"
+    control = "\n".join([
+        "save xdut.v1p xdut.v1n xdut.v2p xdut.v2n xdut.v3p xdut.v3n count_v done_v osc_en",
+        f"tran 2n {T_STOP} 0 5n",
+        f"wrdata {data} v(xdut.v1p)-v(xdut.v1n) v(xdut.v2p)-v(xdut.v2n) v(xdut.v3p)-v(xdut.v3n) "
+        "v(count_v) v(done_v) v(osc_en)",
+    ])
+    bench.run(context, f"osc_{order}", context.header, pins(code, order), control, minutes=60)
+    time, (v1, v2, v3, count_v, done_v, osc_en) = measure.read_tran(data, vectors=6)
+
+    count = round(float(count_v[-1]))
+    settled = (T_STOP - 20e-6, T_STOP)
+    found = {
+        f"count_{order}": count,
+        f"done_{order}": round(float(done_v[-1])),
+        f"count_error_{order}_pct": measure.count_error_pct(count, fc),
+        f"osc_start_{order}_us": 1e6 * measure.start_time(time, v1, T_EDGE, settle_window=20e-6),
+        f"amp_bp1_{order}_mv": 1000 * measure.settled_amplitude(time, v1, *settled),
+        f"amp_v2_{order}_mv": 1000 * measure.settled_amplitude(time, v2, *settled),
+        f"amp_v3_{order}_mv": 1000 * measure.settled_amplitude(time, v3, *settled),
+    }
+    try:
+        found[f"test_q_{order}"] = measure.growth_q(time, v1, fc, 0.1, 0.5)
+    except measure.MeasureError as error:
+        print(f"note: test Q not read for {order}: {error}")
+    return found
+
+
+def testmode():
+    context = bench.Context()
+    code, _ = bench.trim_search(context)
+    response = bench.ac_response(context, "ac_trimmed", context.header, code, 1.0e6, 4.0e6, per_decade=300)
+    fc = measure.centre_frequency(response["freq"], response["out"])
+    values = {"trim_code": code, "fc_mhz": fc / 1e6}
+    for order in ("en_first", "test_first"):
+        values |= oscillation(context, code, order, fc)
+
+    # the locked figures take the worse pin order
+    errors = [values[f"count_error_{order}_pct"] for order in ("en_first", "test_first")]
+    values["count_error_pct"] = max(errors, key=abs)
+    values["osc_start_us"] = max(values[f"osc_start_{order}_us"] for order in ("en_first", "test_first"))
+    values["count"] = values["count_en_first"]
+    if not all(values[f"done_{order}"] == 1 for order in ("en_first", "test_first")):
+        raise bench.BenchError("done did not rise by the end of the run")
+    bench.report(values)
+
+
+if __name__ == "__main__":
+    bench.main(testmode)

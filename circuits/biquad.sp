@@ -1,0 +1,70 @@
+* ==============================================================================
+* biquad.sp : two-integrator-loop resonator, identical in all three places
+* ==============================================================================
+* bp is the resonator output. Every biquad carries the same loads (test
+* damping, start capacitors), so the three f0 match. In biquad 1 osc_on turns
+* the test damping on and kickp/kickn are driven; in biquads 2 and 3 they are
+* tied to static levels.
+
+.include ota_int.sp
+.include ota_osc.sp
+
+.subckt biquad bpp bpn lpp lpn osc_on kickp kickn vdd vss vbp vbpc vbn vbnc vcm kd=0.0661 kt=0.0637
+
+* ------------------------------------------------------------------------------
+* Integrators
+* ------------------------------------------------------------------------------
+* lp to bp inverting, bp to lp non-inverting: a lossless loop at f0 = Gm / 2 pi C
+xia bpp bpn lpn lpp vdd vss vbp vbpc vbn vbnc vcm ota_int
+xib lpp lpn bpp bpn vdd vss vbp vbpc vbn vbnc vcm ota_int
+
+* ------------------------------------------------------------------------------
+* Damping
+* ------------------------------------------------------------------------------
+* Q0 = 15.7 needs k = 1 / 15.7 = 0.0637 of net damping; the integrators' own
+* output conductance (DC gain about 47 dB) less their excess phase nets about
+* -0.0024, so the damping OTA carries k = 0.0661
+xd bpp bpn bpn bpp vdd vdd vss vbp vbpc vbn vbnc vcm ota_gm k={kd}
+* test damping: k = 1 / 15.7 undegenerated (2 gd), positive feedback, so the
+* net conductance is -gd when on
+xt bpp bpn bpp bpn osc_on vdd vss vbp vbpc vbn vbnc vcm ota_osc k={kt}
+
+* ------------------------------------------------------------------------------
+* Integrating capacitors
+* ------------------------------------------------------------------------------
+* 30 pF floating a resonator node pair: two 15 pF arrays in antiparallel so
+* each node sees the same plate; 4 units of 50 um x 50 um (3.758 pF) each
+xcb1 bpp bpn cap_cmim w=50u l=50u
+xcb2 bpp bpn cap_cmim w=50u l=50u
+xcb3 bpp bpn cap_cmim w=50u l=50u
+xcb4 bpp bpn cap_cmim w=50u l=50u
+xcb5 bpn bpp cap_cmim w=50u l=50u
+xcb6 bpn bpp cap_cmim w=50u l=50u
+xcb7 bpn bpp cap_cmim w=50u l=50u
+xcb8 bpn bpp cap_cmim w=50u l=50u
+xcl1 lpp lpn cap_cmim w=50u l=50u
+xcl2 lpp lpn cap_cmim w=50u l=50u
+xcl3 lpp lpn cap_cmim w=50u l=50u
+xcl4 lpp lpn cap_cmim w=50u l=50u
+xcl5 lpn lpp cap_cmim w=50u l=50u
+xcl6 lpn lpp cap_cmim w=50u l=50u
+xcl7 lpn lpp cap_cmim w=50u l=50u
+xcl8 lpn lpp cap_cmim w=50u l=50u
+
+* ------------------------------------------------------------------------------
+* Start capacitors
+* ------------------------------------------------------------------------------
+* 0.6 pF from each kick line into about 60 pF a side: a 24 mV differential step
+xkp kickp bpp cap_cmim w=20u l=20u
+xkn kickn bpn cap_cmim w=20u l=20u
+
+* ------------------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------------------
+* about 200 um of Metal2 and Metal3 on each resonator node, 0.1 fF/um
+cwbp bpp vss 20f
+cwbn bpn vss 20f
+cwlp lpp vss 20f
+cwln lpn vss 20f
+
+.ends biquad

@@ -1,0 +1,461 @@
+# ==============================================================================
+# test_measure.py : measurement library known answers
+# ==============================================================================
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import measure as m  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+
+def biquad(f, f0, q):
+    s = 2j * np.pi * f
+    w0 = 2 * np.pi * f0
+    return (w0 / q) * s / (s**2 + (w0 / q) * s + w0**2)
+
+
+def poles(f, gain, *corners):
+    s = 2j * np.pi * f
+    h = gain * np.ones_like(s)
+    for corner in corners:
+        h = h / (1 + s / (2 * np.pi * corner))
+    return h
+
+
+# ------------------------------------------------------------------------------
+# wrdata files
+# ------------------------------------------------------------------------------
+
+def test_read_ac_two_vectors():
+    freq, (out, inp) = m.read_ac(CASES / "rc_ac.txt", vectors=2)
+    assert freq.size == 16 and freq[0] == pytest.approx(1e4)
+    assert np.allclose(inp, 1.0)
+    assert m.gain_at_db(freq, out, 1e6) == pytest.approx(-3.0103, abs=1e-3)
+
+
+def test_read_wrdata_skips_name_header():
+    columns = m.read_wrdata(CASES / "rc_ac_names.txt", columns=3)
+    assert len(columns) == 3 and columns[0].size == 16
+
+
+def test_read_tran_two_vectors():
+    time, (inp, out) = m.read_tran(CASES / "rc_tran.txt", vectors=2)
+    assert time[-1] == pytest.approx(12e-6)
+    assert m.settled_amplitude(time, inp, 2e-6, 12e-6) == pytest.approx(0.1, rel=1e-3)
+
+
+def test_rc_transient_tone_gain():
+    time, (inp, out) = m.read_tran(CASES / "rc_tran.txt", vectors=2)
+    assert m.tone_gain_db(time, inp, out, 1e6, 10) == pytest.approx(-3.0103, abs=0.02)
+    assert m.tone_gain_db(time, out, inp, 1e6, 10) == pytest.approx(3.0103, abs=0.02)
+    thd, amplitude = m.thd_db(time, out, 1e6, 10)
+    assert thd < -80
+    assert amplitude == pytest.approx(0.1 / math.sqrt(2), rel=2e-3)
+
+
+def test_rlc_resonance():
+    freq, (h,) = m.read_ac(CASES / "rlc_ac.txt")
+    f0, q = m.resonance(freq, h)
+    assert f0 == pytest.approx(2e6, rel=1e-3)
+    assert q == pytest.approx(16, rel=0.01)
+    assert m.centre_frequency(freq, h) == pytest.approx(2e6, rel=1e-3)
+
+
+def test_wrong_column_count_raises():
+    with pytest.raises(MeasureError):
+        m.read_ac(CASES / "rc_ac.txt", vectors=1)
+    with pytest.raises(MeasureError):
+        m.read_tran(CASES / "rc_ac_names.txt")
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "\n\n",
+    " 1.0e4 1.0 0.0\n",
+    " 1.0e4 1.0 0.0\n 2.0e4 0.9 -0.1\n 3.0e4 0.8\n",
+    " 1.0e4 1.0 0.0\n 2.0e4 0.9 -0.1x\n 3.0e4 0.8 -0.2\n",
+    " 1.0e4 1.0 0.0\n 2.0e4 nan -0.1\n 3.0e4 0.8 -0.2\n",
+    " 1.0e4 1.0 0.0\n 1.0e4 0.9 -0.1\n 3.0e4 0.8 -0.2\n",
+    " 3.0e4 1.0 0.0\n 2.0e4 0.9 -0.1\n 1.0e4 0.8 -0.2\n",
+    "Error: no such vector\n",
+    " 1.0e4 1.0x 0.0\n 2.0e4 0.9 -0.1\n 3.0e4 0.8 -0.2\n",
+])
+def test_garbled_wrdata_raises(tmp_path, text):
+    path = tmp_path / "garbled.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        m.read_ac(path)
+
+
+def test_missing_wrdata_raises(tmp_path):
+    with pytest.raises(MeasureError):
+        m.read_wrdata(tmp_path / "absent.txt")
+
+
+def test_unequal_scales_raise(tmp_path):
+    path = tmp_path / "scales.txt"
+    path.write_text(" 1 0.1 1 0.2\n 2 0.3 2 0.4\n 3 0.5 4 0.6\n")
+    with pytest.raises(MeasureError):
+        m.read_tran(path, vectors=2)
+
+
+# ------------------------------------------------------------------------------
+# Frequency response
+# ------------------------------------------------------------------------------
+
+F = np.linspace(1.0e6, 3.0e6, 4001)
+
+
+def test_peak_and_gain():
+    h = 0.5 * biquad(F, 2e6, 10)
+    assert m.passband_peak_db(F, h) == pytest.approx(-6.0206, abs=1e-3)
+    assert m.gain_at_db(F, h, 2e6) == pytest.approx(-6.0206, abs=1e-3)
+    assert m.passband_peak_db(F, np.abs(h)) == pytest.approx(-6.0206, abs=1e-3)
+
+
+def test_band_edges_of_biquad():
+    q = 15.7
+    low, high = m.band_edges(F, biquad(F, 2e6, q))
+    root = math.sqrt(1 + 1 / (4 * q**2))
+    assert low == pytest.approx(2e6 * (root - 1 / (2 * q)), rel=1e-5)
+    assert high == pytest.approx(2e6 * (root + 1 / (2 * q)), rel=1e-5)
+
+
+@pytest.mark.parametrize("q", [15.7 * 1.05, 15.7 * 0.95])
+def test_centre_of_biquad(q):
+    assert m.centre_frequency(F, biquad(F, 1.9975e6, q)) == pytest.approx(1.9975e6, rel=1e-4)
+
+
+@pytest.mark.parametrize("left, right", [(1.0, 0.9), (0.9, 1.0)])
+def test_centre_ignores_unequal_maxima_and_deep_dip(left, right):
+    h = left * biquad(F, 1.9e6, 30) + right * biquad(F, 2.1e6, 30)
+    low, high = m.band_edges(F, h)
+    assert low < 1.9e6 < 2.1e6 < high
+    assert m.centre_frequency(F, h) == pytest.approx(math.sqrt(1.9e6 * 2.1e6), rel=2e-3)
+
+
+def test_centre_without_edges_raises():
+    freq, (out, _) = m.read_ac(CASES / "rc_ac.txt", vectors=2)
+    with pytest.raises(MeasureError, match="lower"):
+        m.centre_frequency(freq, out)
+    highpass = 1 - out
+    with pytest.raises(MeasureError, match="upper"):
+        m.centre_frequency(freq, highpass)
+
+
+def test_ripple_on_a_slope():
+    db = 10 * (F - 2e6) / 1e6
+    assert m.ripple_db(F, 10 ** (db / 20), 2e6, 0.2e6) == pytest.approx(2.0, abs=1e-3)
+    assert m.ripple_db(F, 10 ** (db / 20), 2e6, 0.4e6) == pytest.approx(4.0, abs=1e-3)
+
+
+def test_ripple_interpolates_window_ends():
+    freq = np.array([1.7e6, 1.95e6, 2.05e6, 2.3e6])
+    db = np.array([-10.0, 0.0, 0.0, -10.0])
+    lower = -10 + 10 * math.log(1.9 / 1.7) / math.log(1.95 / 1.7)
+    upper = -10 * math.log(2.1 / 2.05) / math.log(2.3 / 2.05)
+    assert m.ripple_db(freq, 10 ** (db / 20), 2e6) == pytest.approx(-min(lower, upper), abs=1e-9)
+
+
+def test_ripple_window_outside_data_raises():
+    with pytest.raises(MeasureError):
+        m.ripple_db(F, biquad(F, 2e6, 10), 2.95e6)
+
+
+def test_attenuation_sign():
+    freq = np.logspace(5, 7, 2001)
+    h = biquad(freq, 2e6, 5)
+    expected = -20 * math.log10(abs(biquad(np.array([0.6e6]), 2e6, 5)[0]))
+    assert m.attenuation_db(freq, h, 0.6e6) == pytest.approx(expected, abs=0.01)
+    assert expected > 0
+    assert m.attenuation_db(freq, 3 * h) == pytest.approx(expected, abs=0.01)
+
+
+def test_gain_outside_data_raises():
+    with pytest.raises(MeasureError):
+        m.gain_at_db(F, biquad(F, 2e6, 10), 0.6e6)
+
+
+@pytest.mark.parametrize("f0, q", [(1.9e6, 15.7), (2.05e6, 8.0)])
+def test_resonance(f0, q):
+    peak, quality = m.resonance(F, biquad(F, f0, q))
+    assert peak == pytest.approx(f0, rel=1e-4)
+    assert quality == pytest.approx(q, rel=1e-3)
+
+
+def test_resonance_at_data_edge_raises():
+    with pytest.raises(MeasureError):
+        m.resonance(F, biquad(F, 0.9e6, 10))
+
+
+@pytest.mark.parametrize("freq, h", [
+    (F[::-1], biquad(F, 2e6, 10)),
+    (F, biquad(F, 2e6, 10)[:-1]),
+    (F, np.where(F > 2.5e6, np.nan, biquad(F, 2e6, 10))),
+    (np.array([]), np.array([])),
+    (F[:2], biquad(F[:2], 2e6, 10)),
+    (np.vstack([F, F]), np.vstack([F, F])),
+    (F - 2e6, biquad(F, 2e6, 10)),
+    (F, ["a"] * F.size),
+])
+def test_garbled_response_raises(freq, h):
+    with pytest.raises(MeasureError):
+        m.centre_frequency(freq, h)
+
+
+# ------------------------------------------------------------------------------
+# Transient
+# ------------------------------------------------------------------------------
+
+def jittered_time(stop, count, seed=1):
+    step = stop / count
+    jitter = np.random.default_rng(seed).uniform(-0.3, 0.3, count + 1) * step
+    jitter[[0, -1]] = 0
+    return np.arange(count + 1) * step + jitter
+
+
+def test_thd_known_third_harmonic():
+    t = jittered_time(20e-6, 8000)
+    w = 2 * np.pi * 2e6
+    v = 0.3 * np.sin(w * t) + 0.003 * np.sin(3 * w * t) + 0.45
+    thd, amplitude = m.thd_db(t, v, 2e6, 20)
+    assert thd == pytest.approx(-40.0, abs=0.05)
+    assert amplitude == pytest.approx(0.3, rel=1e-3)
+
+
+def test_thd_counts_ninth_not_tenth():
+    t = np.linspace(0, 10e-6, 20001)
+    w = 2 * np.pi * 2e6
+    ninth = np.sin(w * t) + 0.01 * np.sin(9 * w * t)
+    tenth = np.sin(w * t) + 0.01 * np.sin(10 * w * t)
+    assert m.thd_db(t, ninth, 2e6, 10)[0] == pytest.approx(-40.0, abs=0.05)
+    assert m.thd_db(t, tenth, 2e6, 10)[0] < -100
+
+
+def test_tone_gain_both_orders():
+    t = jittered_time(10e-6, 4000)
+    w = 2 * np.pi * 2e6
+    vin = 0.1 * np.sin(w * t)
+    vout = 0.05 * np.sin(w * t - 1.0)
+    assert m.tone_gain_db(t, vin, vout, 2e6, 10) == pytest.approx(-6.0206, abs=1e-3)
+    assert m.tone_gain_db(t, vout, vin, 2e6, 10) == pytest.approx(6.0206, abs=1e-3)
+
+
+@pytest.mark.parametrize("periods", [30, 0, 2.5])
+def test_thd_bad_periods_raise(periods):
+    t = np.linspace(0, 10e-6, 2001)
+    with pytest.raises(MeasureError):
+        m.thd_db(t, np.sin(2 * np.pi * 2e6 * t), 2e6, periods)
+
+
+def test_thd_sparse_or_garbled_raises():
+    t = np.linspace(0, 10e-6, 101)
+    v = np.sin(2 * np.pi * 2e6 * t)
+    with pytest.raises(MeasureError):
+        m.thd_db(t, v, 2e6, 10)
+    t = np.linspace(0, 10e-6, 2001)
+    v = np.sin(2 * np.pi * 2e6 * t)
+    with pytest.raises(MeasureError):
+        m.thd_db(t[::-1], v, 2e6, 10)
+    with pytest.raises(MeasureError):
+        m.thd_db(t, np.where(t > 9e-6, np.inf, v), 2e6, 10)
+    with pytest.raises(MeasureError):
+        m.thd_db(t, np.zeros_like(t), 2e6, 10)
+
+
+def test_settled_amplitude():
+    t = np.linspace(0, 10e-6, 20001)
+    v = 0.45 + 0.2 * np.sin(2 * np.pi * 2e6 * t) * np.minimum(1, t / 5e-6)
+    assert m.settled_amplitude(t, v, 6e-6, 10e-6) == pytest.approx(0.2, rel=1e-4)
+    # Last peaks before 2.5 us at 2.125 us (0.085) and 2.375 us (0.095)
+    assert m.settled_amplitude(t, v, 0, 2.5e-6) == pytest.approx(0.09, rel=2e-3)
+    for window in [(5e-6, 5e-6), (8e-6, 12e-6), (6e-6, 4e-6)]:
+        with pytest.raises(MeasureError):
+            m.settled_amplitude(t, v, *window)
+
+
+def growing(t, t_start, tau, amplitude=0.2):
+    envelope = np.where(t > t_start, amplitude * (1 - np.exp(-(t - t_start) / tau)), 0.0)
+    return envelope * np.sin(2 * np.pi * 2e6 * t) + 0.45
+
+
+def test_start_time_known_envelope():
+    t = jittered_time(60e-6, 60000)
+    v = growing(t, 6e-6, 2e-6)
+    expected = 2e-6 * math.log(10)
+    assert m.start_time(t, v, 6e-6, settle_window=10e-6) == pytest.approx(expected, abs=0.25e-6)
+    slower = growing(t, 6e-6, 4e-6)
+    assert m.start_time(t, slower, 6e-6) == pytest.approx(2 * expected, abs=0.25e-6)
+
+
+def test_start_time_fraction():
+    t = np.linspace(0, 60e-6, 60001)
+    v = growing(t, 6e-6, 2e-6)
+    assert m.start_time(t, v, 6e-6, fraction=0.5) == pytest.approx(2e-6 * math.log(2), abs=0.25e-6)
+
+
+@pytest.mark.parametrize("shape", ["steady", "decaying", "flat", "ramp"])
+def test_start_time_never_grows_raises(shape):
+    t = np.linspace(0, 60e-6, 60001)
+    sine = np.sin(2 * np.pi * 2e6 * t)
+    v = {
+        "steady": 0.2 * sine,
+        "decaying": 0.2 * np.exp(-t / 10e-6) * sine,
+        "flat": np.full_like(t, 0.45),
+        "ramp": t / 60e-6,
+    }[shape]
+    with pytest.raises(MeasureError):
+        m.start_time(t, v, 6e-6)
+
+
+def test_start_time_without_settle_window_raises():
+    t = np.linspace(0, 60e-6, 60001)
+    with pytest.raises(MeasureError):
+        m.start_time(t, growing(t, 6e-6, 2e-6), 55e-6, settle_window=10e-6)
+
+
+# ------------------------------------------------------------------------------
+# Loop gain
+# ------------------------------------------------------------------------------
+
+LOOP_F = np.logspace(3, 10, 7001)
+
+
+def two_pole_margin(gain, p1, p2):
+    # |T| = 1 solved as a quadratic in f^2
+    a, b, c = 1 / (p1 * p2) ** 2, 1 / p1**2 + 1 / p2**2, 1 - gain**2
+    crossing = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    return 180 - math.degrees(math.atan(crossing / p1) + math.atan(crossing / p2))
+
+
+@pytest.mark.parametrize("p2", [50e6, 5e6])
+def test_phase_margin_two_poles(p2):
+    expected = two_pole_margin(1000, 1e5, p2)
+    assert m.phase_margin_deg(LOOP_F, poles(LOOP_F, 1000, 1e5, p2)) == pytest.approx(expected, abs=0.1)
+
+
+def test_phase_margin_one_pole():
+    assert m.phase_margin_deg(LOOP_F, poles(LOOP_F, 100, 1e5)) == pytest.approx(90.6, abs=0.1)
+
+
+def test_phase_margin_negative_through_wrap():
+    h = poles(LOOP_F, 1000, 1e5, 1e6, 1e6)
+    gain = np.abs(h)
+    index = np.flatnonzero(gain < 1)[0]
+    phase = np.degrees(np.unwrap(np.angle(h)))[index]
+    margin = m.phase_margin_deg(LOOP_F, h)
+    assert margin < 0
+    assert margin == pytest.approx(180 + phase, abs=1.0)
+
+
+def test_gain_margin_three_poles():
+    h = poles(LOOP_F, 10, 1e6, 1e6, 1e6)
+    # Phase reaches -180 where each pole gives 60 degrees, at sqrt(3) MHz.
+    expected = -20 * math.log10(10 / 8)
+    assert m.gain_margin_db(LOOP_F, h) == pytest.approx(expected, abs=0.02)
+
+
+@pytest.mark.parametrize("h", [
+    poles(LOOP_F, 0.5, 1e5),
+    poles(LOOP_F, 1000, 1e5) + 2,
+    -poles(LOOP_F, 1000, 1e5, 5e6),
+    np.abs(poles(LOOP_F, 1000, 1e5)),
+])
+def test_phase_margin_bad_loops_raise(h):
+    with pytest.raises(MeasureError):
+        m.phase_margin_deg(LOOP_F, h)
+
+
+def test_gain_margin_without_phase_crossing_raises():
+    with pytest.raises(MeasureError):
+        m.gain_margin_db(LOOP_F, poles(LOOP_F, 1000, 1e5))
+
+
+# ------------------------------------------------------------------------------
+# Counter and corner figures
+# ------------------------------------------------------------------------------
+
+def test_count_frequency():
+    assert m.count_frequency(200) == pytest.approx(2.0e6)
+    assert m.count_frequency(201) == pytest.approx(2.01e6)
+    assert m.count_frequency(100, window_cycles=400) == pytest.approx(2.0e6)
+    assert m.count_frequency(200, f_ref=8e6) == pytest.approx(1.0e6)
+
+
+def test_count_error_sign():
+    assert m.count_error_pct(202, 2.0e6) == pytest.approx(1.0)
+    assert m.count_error_pct(198, 2.0e6) == pytest.approx(-1.0)
+    assert m.count_error_pct(200, 1.9975e6) == pytest.approx(0.12516, abs=1e-4)
+
+
+@pytest.mark.parametrize("count", [-1, 200.5, float("nan"), "x", None, 65535])
+def test_bad_count_raises(count):
+    with pytest.raises(MeasureError):
+        m.count_frequency(count)
+
+
+@pytest.mark.parametrize("fc", [0, -2e6, float("inf")])
+def test_bad_centre_for_count_raises(fc):
+    with pytest.raises(MeasureError):
+        m.count_error_pct(200, fc)
+
+
+@pytest.mark.parametrize("values", [[55.0, 61.0], [61.0, 55.0], [58.0, 55.0, 61.0]])
+def test_worst_both_orders(values):
+    assert m.worst(values, "min") == 55.0
+    assert m.worst(values, "max") == 61.0
+    assert m.worst(values) == 55.0
+
+
+@pytest.mark.parametrize("values, kind", [
+    ([], "min"), ([1.0, float("nan")], "min"), ([1.0, 2.0], "lower"), (["a"], "max"),
+])
+def test_worst_bad_input_raises(values, kind):
+    with pytest.raises(MeasureError):
+        m.worst(values, kind)
+
+
+# ------------------------------------------------------------------------------
+# Growth of the test oscillation
+# ------------------------------------------------------------------------------
+
+def _growing(q, f0=2e6, amplitude=0.2, start=0.002, stop=40e-6):
+    time = np.linspace(0, stop, 400001)
+    sigma = -math.pi * f0 / q
+    envelope = np.minimum(start * np.exp(sigma * time), amplitude)
+    return time, 0.4 + envelope * np.sin(2 * math.pi * f0 * time)
+
+
+@pytest.mark.parametrize("q", [-10.0, -16.0, -26.0])
+def test_growth_q_known_answer(q):
+    time, v = _growing(q)
+    assert m.growth_q(time, v, 2e6) == pytest.approx(q, rel=0.03)
+
+
+def test_growth_q_sign_and_scale():
+    time, v = _growing(-16.0)
+    found = m.growth_q(time, v, 2e6)
+    assert found < 0
+    assert abs(found) < 20 and abs(found) > 12
+
+
+def test_growth_q_decaying_signal_raises():
+    time = np.linspace(0, 40e-6, 200001)
+    v = 0.4 + 0.2 * np.exp(-1e5 * time) * np.sin(2 * math.pi * 2e6 * time)
+    with pytest.raises(MeasureError):
+        m.growth_q(time, v, 2e6)
+
+
+def test_growth_q_bad_frequency_raises():
+    time, v = _growing(-16.0)
+    with pytest.raises(MeasureError):
+        m.growth_q(time, v, -2e6)
