@@ -2,25 +2,31 @@
 # cmfb.py : common-mode loop phase margins of every transconductor
 # ==============================================================================
 
+import math
 import re
 
 import filter as bench
 import measure
 
 # The wrappers of the cells again, each with a 0 V source between the CMFB
-# amplifier and the sinks it drives (the break) and one in series with its
-# enable. ngspice keeps the first definition, so these stand in for the cells'
-# own wrappers while the transistors still come from the cells.
+# amplifier and the sinks it drives (the break), a current source into the
+# sinks' side, and a source in series with its enable. ngspice keeps the first
+# definition, so these stand in for the cells' own wrappers while the
+# transistors still come from the cells. The loop gain is Middlebrook's
+# general one from a voltage and a current injection, because the sinks'
+# gate capacitance is not a high impedance at the crossover.
 PROBED = """\
 .subckt ota_gm outp outn inp inn on vdd vss vbp vbpc vbn vbnc vcm k=1
 von on onc dc 0
 vbrk cmo cmi dc 0 ac 0
+ibrk 0 cmi dc 0 ac 0
 xcore outp outn inp inn sp sn cmo cmi onc vdd vss vbp vbpc vbn vbnc vcm ota_fc k={k}
 xrs sp sn vss ota_rs k={k}
 .ends ota_gm
 .subckt ota_osc outp outn inp inn on vdd vss vbp vbpc vbn vbnc vcm k=1
 von on onc dc 0
 vbrk cmo cmi dc 0 ac 0
+ibrk 0 cmi dc 0 ac 0
 xcore outp outn inp inn src src cmo cmi onc vdd vss vbp vbpc vbn vbnc vcm ota_fc k={k}
 .ends ota_osc
 """
@@ -58,17 +64,34 @@ def case_control(instance, case, mode, vdd, data):
     """Break one loop; for the loop alone, turn off the node's other drivers."""
     lines = []
     others = [other for other in NODES[node_of(instance)] if other != instance and active(other, mode)]
+    # von in series with the enable: on - vdd is 0 V, so the driver is off
     if case == "alone":
-        lines += [f"alter @v.xdut.{other}.von[dc] = {-vdd}" for other in others]
+        lines += [f"alter @v.xdut.{other}.von[dc] = {vdd}" for other in others]
+    here = f"xdut.{instance}"
     lines += [
-        f"alter @v.xdut.{instance}.vbrk[acmag] = 1",
+        f"alter @v.{here}.vbrk[acmag] = 1",
         "ac dec 20 1e4 1e10",
-        f"wrdata {data} v(xdut.{instance}.cmo) v(xdut.{instance}.cmi)",
-        f"alter @v.xdut.{instance}.vbrk[acmag] = 0",
+        f"wrdata {data}.v v({here}.cmo) v({here}.cmi)",
+        f"alter @v.{here}.vbrk[acmag] = 0",
+        f"alter @i.{here}.ibrk[acmag] = 1",
+        "ac dec 20 1e4 1e10",
+        f"wrdata {data}.i v.{here}.vbrk#branch",
+        f"alter @i.{here}.ibrk[acmag] = 0",
     ]
     if case == "alone":
         lines += [f"alter @v.xdut.{other}.von[dc] = 0" for other in others]
     return lines
+
+
+def loop_gain(data):
+    """Middlebrook's loop gain from the voltage and the current injection."""
+    freq, (returned, forward) = measure.read_ac(f"{data}.v", vectors=2)
+    freq_i, (through,) = measure.read_ac(f"{data}.i", vectors=1)
+    if len(freq_i) != len(freq):
+        raise bench.BenchError(f"{data}: the two injections have different frequency points")
+    voltage = -returned / forward
+    current = through / (1 + through)
+    return freq, (voltage * current - 1) / (voltage + current + 2)
 
 
 def cmfb():
@@ -85,15 +108,19 @@ def cmfb():
                 kinds = ["combined"] + ["alone"] * (len(NODES[node_of(instance)]) > 1)
                 for case in kinds:
                     name = f"{family}_{instance.replace('.', '_')}_{case}_{mode}"
-                    data = context.folder / f"{name}.txt"
+                    data = context.folder / name
                     cases.append((family, name, data))
                     control += case_control(instance, case, mode, vdd, data)
         osc = "{vdd}" if mode == "test" else "0"
         bench.run(context, f"cmfb_{mode}", context.header, bench.fixture(16, source="idle", osc=osc),
                   "\n".join(control), prelude=PROBED)
         for family, name, data in cases:
-            freq, (cmo, cmi) = measure.read_ac(data, vectors=2)
-            margins[name] = (family, measure.phase_margin_deg(freq, -cmo / cmi))
+            freq, gain = loop_gain(data)
+            # a loop held below unity by the node's other loops has no crossing
+            if abs(gain).max() < 1:
+                print(f"note: {name} stays below unity gain ({20 * math.log10(abs(gain).max()):.1f} dB peak)")
+                continue
+            margins[name] = (family, measure.phase_margin_deg(freq, gain))
 
     values = {f"{name}_pm_deg": margin for name, (_, margin) in margins.items()}
     for family in FAMILIES:

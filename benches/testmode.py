@@ -2,7 +2,7 @@
 # testmode.py : trimmed test oscillation counted by the co-simulated counter
 # ==============================================================================
 
-import math
+from concurrent.futures import ThreadPoolExecutor
 
 import filter as bench
 import measure
@@ -10,6 +10,7 @@ import measure
 T_EDGE = 6e-6
 T_STOP = 80e-6
 BITS = 16
+ORDERS = ("en_first", "test_first")
 
 COUNTER = """\
 .model to_logic  adc_bridge in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay=10p fall_delay=10p
@@ -64,7 +65,7 @@ def oscillation(context, code, order, fc):
         f"wrdata {data} v(xdut.v1p)-v(xdut.v1n) v(xdut.v2p)-v(xdut.v2n) v(xdut.v3p)-v(xdut.v3n) "
         "v(count_v) v(done_v) v(osc_en)",
     ])
-    bench.run(context, f"osc_{order}", context.header, pins(code, order), control, minutes=60)
+    bench.run(context, f"osc_{order}", context.header, pins(code, order), control, minutes=100)
     time, (v1, v2, v3, count_v, done_v, osc_en) = measure.read_tran(data, vectors=6)
 
     count = round(float(count_v[-1]))
@@ -91,15 +92,18 @@ def testmode():
     response = bench.ac_response(context, "ac_trimmed", context.header, code, 1.0e6, 4.0e6, per_decade=300)
     fc = measure.centre_frequency(response["freq"], response["out"])
     values = {"trim_code": code, "fc_mhz": fc / 1e6}
-    for order in ("en_first", "test_first"):
-        values |= oscillation(context, code, order, fc)
+    # the two pin orders run side by side, one ngspice thread each
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = [pool.submit(oscillation, context, code, order, fc) for order in ORDERS]
+        for run in runs:
+            values |= run.result()
 
     # the locked figures take the worse pin order
-    errors = [values[f"count_error_{order}_pct"] for order in ("en_first", "test_first")]
+    errors = [values[f"count_error_{order}_pct"] for order in ORDERS]
     values["count_error_pct"] = max(errors, key=abs)
-    values["osc_start_us"] = max(values[f"osc_start_{order}_us"] for order in ("en_first", "test_first"))
+    values["osc_start_us"] = max(values[f"osc_start_{order}_us"] for order in ORDERS)
     values["count"] = values["count_en_first"]
-    if not all(values[f"done_{order}"] == 1 for order in ("en_first", "test_first")):
+    if not all(values[f"done_{order}"] == 1 for order in ORDERS):
         raise bench.BenchError("done did not rise by the end of the run")
     bench.report(values)
 

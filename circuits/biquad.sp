@@ -52,6 +52,16 @@ xcl7 lpn lpp cap_cmim w=50u l=50u
 xcl8 lpn lpp cap_cmim w=50u l=50u
 
 * ------------------------------------------------------------------------------
+* Common-mode capacitors
+* ------------------------------------------------------------------------------
+* 1 pF from each resonator node to ground sets the common-mode crossover of
+* the integrators' CMFB; the floating arrays give no common-mode load
+xgbp bpp vss cap_cmim w=25.8u l=25.8u
+xgbn bpn vss cap_cmim w=25.8u l=25.8u
+xglp lpp vss cap_cmim w=25.8u l=25.8u
+xgln lpn vss cap_cmim w=25.8u l=25.8u
+
+* ------------------------------------------------------------------------------
 * Start capacitors
 * ------------------------------------------------------------------------------
 * 0.6 pF from each kick line into about 60 pF a side: a 24 mV differential step

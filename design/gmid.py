@@ -76,8 +76,6 @@ OPERATING_POINTS = (
     OperatingPoint("ota_fc", "xsfp xsfn", "sg13_lv_nmos", 2,    112 / 78),
     OperatingPoint("ota_fc", "xscp xscn", "sg13_lv_nmos", 2,    28 / 19.6),
     OperatingPoint("ota_fc", "xncp xncn", "sg13_lv_nmos", 1,    40 / 40),
-    OperatingPoint("ota_fc", "xaxp xaxn", "sg13_lv_nmos", 1,    2 / 20),
-    OperatingPoint("ota_fc", "xalp xaln", "sg13_lv_pmos", 1,    2 / 4),
     OperatingPoint("ota_fc", "xctp xctn", "sg13_lv_pmos", 1,    14 / 28),
     OperatingPoint("ota_fc", "xcsp xcrp", "sg13_lv_pmos", 0.5,  7 / 7.6),
     OperatingPoint("ota_fc", "xcd",       "sg13_lv_nmos", 2,    14 / 9.8),
@@ -85,15 +83,16 @@ OPERATING_POINTS = (
     OperatingPoint("bias",   "xmir xdio", "sg13_lv_nmos", 12,   0.92 * 4.7 / 40),
     OperatingPoint("bias",   "xpu",       "sg13_lv_pmos", 1,    5 / 10),
     OperatingPoint("bias",   "xpuc",      "sg13_lv_pmos", 0.5,  5 / 10),
-    OperatingPoint("bias",   "xnu",       "sg13_lv_nmos", 1,    5 / 2.5),
-    OperatingPoint("bias",   "xnuc",      "sg13_lv_nmos", 0.5,  5 / 2.5),
+    OperatingPoint("bias",   "xnu",       "sg13_lv_nmos", 2,    5 / 3.5),
+    OperatingPoint("bias",   "xnuc",      "sg13_lv_nmos", 1,    5 / 5),
+    OperatingPoint("bias",   "xncd",      "sg13_lv_nmos", 1,    5 / 5),
     OperatingPoint("bias",   "xlsink",    "sg13_lv_nmos", 2,    5 / 4),
     OperatingPoint("bias",   "xlina",     "sg13_lv_pmos", 0.5,  2.5 / 20),
 )
 TARGET_TOLERANCE = 0.1
 
-# The vbn diode is shorter than the sinks it drives, so the copy ratio
-# depends on corner and temperature rather than on W/L alone.
+# The vbn diode has the sinks' length, so the copy ratio is W/L alone up to
+# the difference in drain voltage.
 MIRRORS = (
     (("bias", "xnu"), ("ota_fc", "xsfp xsfn")),
 )
