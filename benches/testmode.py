@@ -61,11 +61,13 @@ def oscillation(context, code, order, fc):
     data = context.folder / f"osc_{order}.txt"
     control = "\n".join([
         "save xdut.v1p xdut.v1n xdut.v2p xdut.v2n xdut.v3p xdut.v3n count_v done_v osc_en",
-        f"tran 2n {T_STOP} 0 5n",
+        # loose tolerance and 10 ns steps: the run is held to the bench's time
+        "option reltol=1e-3",
+        f"tran 5n {T_STOP} 0 10n",
         f"wrdata {data} v(xdut.v1p)-v(xdut.v1n) v(xdut.v2p)-v(xdut.v2n) v(xdut.v3p)-v(xdut.v3n) "
         "v(count_v) v(done_v) v(osc_en)",
     ])
-    bench.run(context, f"osc_{order}", context.header, pins(code, order), control, minutes=100)
+    bench.run(context, f"osc_{order}", context.header, pins(code, order), control, minutes=40)
     time, (v1, v2, v3, count_v, done_v, osc_en) = measure.read_tran(data, vectors=6)
 
     count = round(float(count_v[-1]))

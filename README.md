@@ -20,7 +20,7 @@ The signal flows from the mixer pins through g_in into biquad 1, and from each r
 
 ## 2 Results
 
-Every figure below comes from the schematic (transistors, no layout) at the typical corner (tt, 1.2 V, 27 C), from `signoff sim signoff/denflf.toml BENCH --corner tt` with the bench named in the first column. The benches that need a trimmed filter run their own trim search at 27 C and 1.2 V. The figures at the other corners and the mismatch samples come from the full `signoff run` and are listed in doc/results.md.
+Every figure below comes from the schematic (transistors, no layout) at the typical corner (tt, 1.2 V, 27 C), from `signoff sim signoff/denflf.toml BENCH --corner tt` with the bench named in the first column. The benches that need a trimmed filter run their own trim search at 27 C and 1.2 V. The ac and thd figures at tt were taken before the 1 pF common-mode capacitors were added to the biquad, and the figures at the other corners (runs of `signoff sim ... --corner ss_hot,ss_cold,ff_cold --samples 0`) are quoted with their reasons in signoff/pending. At those corners the first cut misses most rows: ss_cold has no passband, and the centre frequency drifts by +6.5% and -6.0% after the 27 C trim.
 
 | bench | figure | value at tt | limit |
 |---|---|---|---|
@@ -30,7 +30,8 @@ Every figure below comes from the schematic (transistors, no layout) at the typi
 | ac | attenuation at 0.6 MHz | 46.0 dB | at least 30 dB |
 | ac | passband gain | -0.28 dB | within 1 dB |
 | ac | f0 spread of the three biquads | 0.045 % | |
-| thd | THD, 200 mVpp at 2.0 MHz | see doc/results.md | at most -32 dB |
+| thd | THD, 200 mVpp at 2.0 MHz | -55.7 dB | at most -32 dB |
+| thd | gain of the 2.0 MHz tone | -0.10 dB | within 2 dB |
 | power | supply power, code 16 | 3.18 mW | at most 7 mW |
 | startup | bias start (supply ramp, en edge) | 3.03 us | at most 5 us |
 | integrator | DC gain, code 16 | 45.7 dB | |
