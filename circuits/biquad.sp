@@ -9,24 +9,23 @@
 .include ota_int.sp
 .include ota_osc.sp
 
-.subckt biquad bpp bpn lpp lpn osc_on kickp kickn vdd vss vbp vbpc vbn vbnc vcm kd=0.0661 kt=0.0637
+.subckt biquad bpp bpn lpp lpn osc_on kickp kickn vdd vss vbp vbpc vbn vbnc vref vcm kd=0.0732 kt=0.0637
 
 * ------------------------------------------------------------------------------
 * Integrators
 * ------------------------------------------------------------------------------
 * lp to bp inverting, bp to lp non-inverting: a lossless loop at f0 = Gm / 2 pi C
-xia bpp bpn lpn lpp vdd vss vbp vbpc vbn vbnc vcm ota_int
-xib lpp lpn bpp bpn vdd vss vbp vbpc vbn vbnc vcm ota_int
+xia bpp bpn lpn lpp vdd vss vbp vbpc vbn vref vcm ota_int
+xib lpp lpn bpp bpn vdd vss vbp vbpc vbn vref vcm ota_int
 
 * ------------------------------------------------------------------------------
 * Damping
 * ------------------------------------------------------------------------------
-* Q0 = 15.7 needs k = 1 / 15.7 = 0.0637 of net damping; the integrators' own
-* output conductance (DC gain about 47 dB) less their excess phase nets about
-* -0.0024, so the damping OTA carries k = 0.0661
+* Q0 = 15.7 needs 1 / 15.7 = 0.0637 of net damping; each integrator lags by
+* about 4.7 mrad at f0 (boosted DC gain included), so the damping OTA carries
+* kd = 0.0637 + 2 x 0.0047 and the rest of the nodes' own loads
 xd bpp bpn bpn bpp vdd vdd vss vbp vbpc vbn vbnc vcm ota_gm k={kd}
-* test damping: k = 1 / 15.7 undegenerated (2 gd), positive feedback, so the
-* net conductance is -gd when on
+* test damping, positive feedback, on in test mode only
 xt bpp bpn bpp bpn osc_on vdd vss vbp vbpc vbn vbnc vcm ota_osc k={kt}
 
 * ------------------------------------------------------------------------------

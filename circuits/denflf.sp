@@ -5,11 +5,12 @@
 * slice; the pins test, count and done belong to the counter.
 * Transconductances in units of the k = 1 integrator unit (376.52 uA/V):
 * gd = 1/15.7, and every coupling is its coefficient times gd. The damping
-* of each biquad carries the biquad's own parasitic losses (kd).
+* of each biquad carries the integrators' own phase error (kd).
 
 .include biquad.sp
 .include ota_gm.sp
 .include bias.sp
+.include servo.sp
 .include slicer.sp
 
 .subckt denflf inp inn outp outn en osc_en clk_ref slice trim0 trim1 trim2 trim3 trim4 vdd vss
@@ -32,39 +33,40 @@ xck2p clk_i clkb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4u pd=4u
 xck2n clk_i clkb vss vss sg13_lv_nmos w=1u l=0.13u as=0.3p ad=0.3p ps=2u pd=2u
 
 * ------------------------------------------------------------------------------
-* Bias
+* Bias and Gm-R servo
 * ------------------------------------------------------------------------------
-xbias vdd vss en_i trim0 trim1 trim2 trim3 trim4 vbp vbpc vbn vbnc vcm vlead bias
+xbias  vdd vss en_i vbp vbpc vbn vbnc vref vcm iref1 iref2 bias
+xservo vdd vss en_i trim0 trim1 trim2 trim3 trim4 iref1 iref2 vbp vbpc vbn vref vcm servo
 
 * ------------------------------------------------------------------------------
 * Resonators
 * ------------------------------------------------------------------------------
 * biquad 1 takes the kick and the test damping; 2 and 3 tie them off
-xb1 v1p v1n l1p l1n osc osc normal vdd vss vbp vbpc vbn vbnc vcm biquad
-xb2 v2p v2n l2p l2n vss vss vss vdd vss vbp vbpc vbn vbnc vcm biquad
-xb3 v3p v3n l3p l3n vss vss vss vdd vss vbp vbpc vbn vbnc vcm biquad
+xb1 v1p v1n l1p l1n osc osc normal vdd vss vbp vbpc vbn vbnc vref vcm biquad
+xb2 v2p v2n l2p l2n vss vss vss vdd vss vbp vbpc vbn vbnc vref vcm biquad
+xb3 v3p v3n l3p l3n vss vss vss vdd vss vbp vbpc vbn vbnc vref vcm biquad
 
 * ------------------------------------------------------------------------------
 * Input, feedback and coupling
 * ------------------------------------------------------------------------------
 * g_in = K1 K0 gd, off in test mode
-xgin v1p v1n inp inn normal vdd vss vbp vbpc vbn vbnc vcm ota_gm k=0.09049
+xgin v1p v1n inp inn normal vdd vss vbp vbpc vbn vbnc vcm ota_gm k=0.09304
 * g_f2 = K1 F2 gd and g_f3 = K1 F3 gd, inverted, off in test mode
-xgf2 v1p v1n v2n v2p normal vdd vss vbp vbpc vbn vbnc vcm ota_gm k=0.09808
-xgf3 v1p v1n v3n v3p normal vdd vss vbp vbpc vbn vbnc vcm ota_gm k=0.03408
+xgf2 v1p v1n v2n v2p normal vdd vss vbp vbpc vbn vbnc vcm ota_gm k=0.10261
+xgf3 v1p v1n v3n v3p normal vdd vss vbp vbpc vbn vbnc vcm ota_gm k=0.03580
 * g_c2 = K2 gd, off in test mode so biquads 2 and 3 stay linear
-xgc2 v2p v2n v1p v1n normal vdd vss vbp vbpc vbn vbnc vcm ota_gm k=0.13864
-xgc3 v3p v3n v2p v2n vdd vdd vss vbp vbpc vbn vbnc vcm ota_gm k=0.12650
+xgc2 v2p v2n v1p v1n normal vdd vss vbp vbpc vbn vbnc vcm ota_gm k=0.14340
+xgc3 v3p v3n v2p v2n vdd vdd vss vbp vbpc vbn vbnc vcm ota_gm k=0.13152
 
 * ------------------------------------------------------------------------------
 * Summation into the output load
 * ------------------------------------------------------------------------------
 * g_si = B'i g_0 with g_0 = 150 uA/V (k = 0.3984); B'2 is negative, so
 * g_s2 reads V2 crossed
-xgs1 outp outn v1p v1n vdd vdd vss vbp vbpc vbn vbnc vcm ota_gm k=0.06690
-xgs2 outp outn v2n v2p vdd vdd vss vbp vbpc vbn vbnc vcm ota_gm k=0.06146
-xgs3 outp outn v3p v3n vdd vdd vss vbp vbpc vbn vbnc vcm ota_gm k=0.44757
-xg0 outp outn outn outp vdd vdd vss vbp vbpc vbn vbnc vcm ota_gm k=0.3984
+xgs1 outp outn v1p v1n vdd vdd vss vbp vbpc vbn vbnc vcm ota_gm k=0.07036
+xgs2 outp outn v2n v2p vdd vdd vss vbp vbpc vbn vbnc vcm ota_gm k=0.06355
+xgs3 outp outn v3p v3n vdd vdd vss vbp vbpc vbn vbnc vcm ota_gm k=0.46675
+xg0 outp outn outn outp vdd vdd vss vbp vbpc vbn vbnc vcm ota_gm k=0.41520
 
 * ------------------------------------------------------------------------------
 * Slicer and dummies
@@ -83,6 +85,7 @@ cwvbn vbn vss 100f
 cwvbpc vbpc vss 100f
 cwvbnc vbnc vss 100f
 cwvcm vcm vss 100f
+cwvref vref vss 100f
 cwoutp outp vss 30f
 cwoutn outn vss 30f
 
