@@ -8,40 +8,44 @@ import re
 import filter as bench
 import measure
 
-# The wrappers of the cells again, each with a 0 V source between the CMFB
-# amplifier and the sinks it drives (the break), a current source into the
-# sinks' side, and a source in series with its enable. ngspice keeps the first
-# definition, so these stand in for the cells' own wrappers while the
-# transistors still come from the cells. The loop gain is Middlebrook's
-# general one from a voltage and a current injection, because the sinks'
-# gate capacitance is not a high impedance at the crossover.
-PROBED = """\
-.subckt ota_gm outp outn inp inn on vdd vss vbp vbpc vbn vbnc vcm k=1
-von on onc dc 0
-vbrk cmo cmi dc 0 ac 0
-ibrk 0 cmi dc 0 ac 0
-xcore outp outn inp inn sp sn cmo cmi onc vdd vss vbp vbpc vbn vbnc vcm ota_fc k={k}
-xrs sp sn vss ota_rs k={k}
-.ends ota_gm
-.subckt ota_osc outp outn inp inn on vdd vss vbp vbpc vbn vbnc vcm k=1
-von on onc dc 0
-vbrk cmo cmi dc 0 ac 0
-ibrk 0 cmi dc 0 ac 0
-xcore outp outn inp inn src src cmo cmi onc vdd vss vbp vbpc vbn vbnc vcm ota_fc k={k}
-.ends ota_osc
-"""
+# The cells' wrappers are read from their files and given a break between the
+# CMFB amplifier and the sinks it drives: an inductor that is a short at DC
+# and can be opened for AC (to hold a loop still), a 0 V source for the
+# voltage injection and a current source for the current injection.
+# ngspice keeps the first definition of a subcircuit, so these stand in for
+# the cells' own wrappers while the transistors still come from the cells.
+# The loop gain is Middlebrook's general one, because the sinks' gate
+# capacitance is not a high impedance at the crossover.
+WRAPPERS = {"ota_gm": "ota_gm.sp", "ota_osc": "ota_osc.sp", "ota_int": "ota_int.sp"}
+BREAK = "lbrk cmo cmx 1e-12\nvbrk cmx cmi dc 0 ac 0\nibrk 0 cmi dc 0 ac 0\n"
+OPEN_HENRY = 1e3
+
+
+def probed_wrappers():
+    text = []
+    for cell, name in WRAPPERS.items():
+        source = (bench.ROOT / "circuits" / name).read_text()
+        found = re.search(rf"(?ms)^\.subckt {cell} .*?^\.ends {cell}$", source)
+        if not found or " cmc cmc " not in found[0]:
+            raise bench.BenchError(f"no {cell} wrapper with a joined CMFB (cmc cmc) in circuits/{name}")
+        body = found[0].replace(" cmc cmc ", " cmo cmi ")
+        head, rest = body.split("\n", 1)
+        text.append(f"{head}\n{BREAK}{rest}")
+    return "\n".join(text) + "\n"
+
 
 # transconductors driving each node, by instance in denflf
 NODES = {
-    "bp1": ["xb1.xia.xgm", "xb1.xd", "xb1.xt", "xgin", "xgf2", "xgf3"],
-    "lp1": ["xb1.xib.xgm"],
-    "bp2": ["xb2.xia.xgm", "xb2.xd", "xb2.xt", "xgc2"],
-    "bp3": ["xb3.xia.xgm", "xb3.xd", "xb3.xt", "xgc3"],
+    "bp1": ["xb1.xia", "xb1.xd", "xb1.xt", "xgin", "xgf2", "xgf3"],
+    "lp1": ["xb1.xib"],
+    "bp2": ["xb2.xia", "xb2.xd", "xb2.xt", "xgc2"],
+    "bp3": ["xb3.xia", "xb3.xd", "xb3.xt", "xgc3"],
     "out": ["xgs1", "xgs2", "xgs3", "xg0"],
 }
+# second review, case 4: every OTA on a resonator node belongs to a group
 FAMILIES = {
-    "integrator": ["xb1.xia.xgm", "xb1.xib.xgm"],
-    "damping": ["xb1.xd", "xb1.xt"],
+    "integrator": ["xb1.xia", "xb1.xib"],
+    "damping": ["xb1.xd", "xb1.xt", "xb2.xd", "xb3.xd"],
     "input": ["xgin", "xgc2", "xgc3"],
     "feedback": ["xgf2", "xgf3"],
     "summing": ["xgs1", "xgs2", "xgs3", "xg0"],
@@ -60,18 +64,17 @@ def active(instance, mode):
     return instance not in OFF_IN_TEST and (instance == "xb1.xt" or instance not in ON_IN_TEST_ONLY)
 
 
-def case_control(instance, case, mode, vdd, data):
-    """Break one loop; for the loop alone, turn off the node's other drivers."""
+def case_control(instance, case, mode, data):
+    """Break one loop; for the loop alone, hold the node's other loops still."""
     lines = []
     others = [other for other in NODES[node_of(instance)] if other != instance and active(other, mode)]
-    # von in series with the enable: on - vdd is 0 V, so the driver is off
     if case == "alone":
-        lines += [f"alter @v.xdut.{other}.von[dc] = {vdd}" for other in others]
+        lines += [f"alter @l.xdut.{other}.lbrk[inductance] = {OPEN_HENRY}" for other in others]
     here = f"xdut.{instance}"
     lines += [
         f"alter @v.{here}.vbrk[acmag] = 1",
         "ac dec 20 1e4 1e10",
-        f"wrdata {data}.v v({here}.cmo) v({here}.cmi)",
+        f"wrdata {data}.v v({here}.cmx) v({here}.cmi)",
         f"alter @v.{here}.vbrk[acmag] = 0",
         f"alter @i.{here}.ibrk[acmag] = 1",
         "ac dec 20 1e4 1e10",
@@ -79,7 +82,7 @@ def case_control(instance, case, mode, vdd, data):
         f"alter @i.{here}.ibrk[acmag] = 0",
     ]
     if case == "alone":
-        lines += [f"alter @v.xdut.{other}.von[dc] = 0" for other in others]
+        lines += [f"alter @l.xdut.{other}.lbrk[inductance] = 1e-12" for other in others]
     return lines
 
 
@@ -87,16 +90,14 @@ def loop_gain(data):
     """Middlebrook's loop gain from the voltage and the current injection."""
     freq, (returned, forward) = measure.read_ac(f"{data}.v", vectors=2)
     freq_i, (through,) = measure.read_ac(f"{data}.i", vectors=1)
-    if len(freq_i) != len(freq):
+    if not (len(freq_i) == len(freq) and all(freq_i == freq)):
         raise bench.BenchError(f"{data}: the two injections have different frequency points")
-    voltage = -returned / forward
-    current = through / (1 + through)
-    return freq, (voltage * current - 1) / (voltage + current + 2)
+    return freq, measure.middlebrook(returned, forward, through)
 
 
 def cmfb():
     context = bench.Context()
-    vdd = float(re.search(r"(?m)^\.param vdd=(\S+)", context.header)[1])
+    code, _ = bench.trim_search(context)
     margins = {}
     for mode in ("normal", "test"):
         cases, control = [], []
@@ -110,10 +111,10 @@ def cmfb():
                     name = f"{family}_{instance.replace('.', '_')}_{case}_{mode}"
                     data = context.folder / name
                     cases.append((family, name, data))
-                    control += case_control(instance, case, mode, vdd, data)
+                    control += case_control(instance, case, mode, data)
         osc = "{vdd}" if mode == "test" else "0"
-        bench.run(context, f"cmfb_{mode}", context.header, bench.fixture(16, source="idle", osc=osc),
-                  "\n".join(control), prelude=PROBED)
+        bench.run(context, f"cmfb_{mode}", context.header, bench.fixture(code, source="idle", osc=osc),
+                  "\n".join(control), prelude=probed_wrappers())
         for family, name, data in cases:
             freq, gain = loop_gain(data)
             # a loop held below unity by the node's other loops has no crossing
@@ -122,7 +123,8 @@ def cmfb():
                 continue
             margins[name] = (family, measure.phase_margin_deg(freq, gain))
 
-    values = {f"{name}_pm_deg": margin for name, (_, margin) in margins.items()}
+    values = {"trim_code": code}
+    values |= {f"{name}_pm_deg": margin for name, (_, margin) in margins.items()}
     for family in FAMILIES:
         values[f"{family}_pm_deg"] = measure.worst([m for f, m in margins.values() if f == family], "min")
     bench.report(values)

@@ -56,6 +56,19 @@ def with_conditions(header, temp, vdd):
     return text
 
 
+def forced_code():
+    """Code given by DENFLF_CODE for the crossing runs, else None (trim)."""
+    text = os.environ.get("DENFLF_CODE")
+    if text is None:
+        return None
+    try:
+        code = int(text)
+    except ValueError:
+        raise BenchError(f"DENFLF_CODE={text!r} is not a whole number") from None
+    code_bits(code)
+    return code
+
+
 def code_bits(code):
     if not isinstance(code, int) or not 0 <= code < 2 ** TRIM_BITS:
         raise BenchError(f"trim code {code!r} is outside 0 to {2 ** TRIM_BITS - 1}")
@@ -85,11 +98,11 @@ def fixture(code, source="ac", osc="0", clock=False):
     for bit, level in enumerate(code_bits(code)):
         lines += [f"vt{bit} t{bit}p 0 {{vdd*{level}}}", f"rt{bit} t{bit}p trim{bit} 1k"]
     if source == "ac":
-        lines += ["vsp sp 0 dc 0.45 ac 0.5", "vsn sn 0 dc 0.45 ac -0.5"]
+        lines += ["vsp sp 0 dc 0.40 ac 0.5", "vsn sn 0 dc 0.40 ac -0.5"]
     elif source == "tone":
-        lines += ["vsp sp 0 dc 0.45 sin(0.45 0.05 2e6)", "vsn sn 0 dc 0.45 sin(0.45 -0.05 2e6)"]
+        lines += ["vsp sp 0 dc 0.40 sin(0.40 0.05 2e6)", "vsn sn 0 dc 0.40 sin(0.40 -0.05 2e6)"]
     elif source == "idle":
-        lines += ["vsp sp 0 0.45", "vsn sn 0 0.45"]
+        lines += ["vsp sp 0 0.40", "vsn sn 0 0.40"]
     else:
         raise BenchError(f"unknown source {source!r}")
     lines += [

@@ -221,6 +221,26 @@ def gain_at_db(freq, h, f):
     return _db_at(freq, db, f)
 
 
+def phase_at(freq, h, f):
+    """Unwrapped phase in radians at f, continued from the lowest frequency.
+
+    The start is taken in -pi to pi, so an integrator reads near -pi/2.
+    """
+    freq = _axis(freq, "frequency")
+    if freq[0] <= 0:
+        raise MeasureError("frequency must be positive")
+    h = _values(h, freq, "response")
+    if not np.iscomplexobj(h):
+        raise MeasureError("the response must be complex")
+    if np.any(h == 0):
+        raise MeasureError("the response is zero somewhere, so it has no phase")
+    f = _positive(f, "frequency point")
+    if f < freq[0] or f > freq[-1]:
+        raise MeasureError(f"{f:.6g} Hz lies outside the data ({freq[0]:.6g} to {freq[-1]:.6g} Hz)")
+    phase = np.unwrap(np.angle(h))
+    return float(np.interp(math.log(f), np.log(freq), phase))
+
+
 def resonance(freq, h):
     """Peak frequency and Q of a single bandpass resonance."""
     freq, db = _response(freq, h)
@@ -356,6 +376,33 @@ def start_time(t, v, t_start, fraction=0.9, settle_window=10e-6):
     return float(crossing - t_start)
 
 
+def settle_time(t, y, target, t_from, t_to, tolerance=0.02):
+    """Time from t_from until y last enters target +- tolerance before t_to.
+
+    The target is the designed value, not the trace's own end, so a trace
+    that never starts (or settles elsewhere) raises instead of reading as
+    fast.
+    """
+    t, y = _trace(t, y)
+    target = _number(target, "target")
+    if target == 0:
+        raise MeasureError("the target must not be zero")
+    tolerance = _positive(tolerance, "tolerance")
+    part = _window(t, y, t_from, t_to)
+    times = t[(t >= t_from) & (t <= t_to)]
+    error = np.abs(part / target - 1)
+    if error[-1] > tolerance:
+        raise MeasureError(f"the trace ends {100 * error[-1]:.1f}% from the target, "
+                           f"outside {100 * tolerance:g}%: it never settles there")
+    outside = np.flatnonzero(error > tolerance)
+    if outside.size == 0:
+        return 0.0
+    index = outside[-1]
+    e0, e1 = error[index], error[index + 1]
+    crossing = times[index] + (e0 - tolerance) * (times[index + 1] - times[index]) / (e0 - e1)
+    return float(crossing - t_from)
+
+
 def growth_q(t, v, f0, low=0.1, high=0.5):
     """Q of a growing oscillation from its envelope, negative for growth.
 
@@ -396,6 +443,37 @@ def growth_q(t, v, f0, low=0.1, high=0.5):
 
 
 # ------------------------------------------------------------------------------
+# Static transfer
+# ------------------------------------------------------------------------------
+
+def describing_gain(v, i, amplitude, harmonics=False):
+    """Fundamental gain of a static transfer i(v) for a sine of the amplitude.
+
+    Returned against the slope at v = 0, with the third harmonic's share of
+    the fundamental (HD3) when harmonics is set. The sweep must be symmetric
+    enough to hold the whole sine.
+    """
+    v = _axis(v, "input sweep")
+    i = _values(i, v, "output").real
+    amplitude = _positive(amplitude, "amplitude")
+    if v[0] > -amplitude or v[-1] < amplitude:
+        raise MeasureError(f"the sweep {v[0]:.4g} to {v[-1]:.4g} does not hold +-{amplitude:.4g}")
+    if not v[0] < 0 < v[-1]:
+        raise MeasureError("the sweep does not cross zero")
+    slope = CubicSpline(v, i)(0.0, 1)
+    if slope == 0:
+        raise MeasureError("the transfer is flat at zero")
+    phase = np.linspace(0, 2 * np.pi, 1024, endpoint=False)
+    out = CubicSpline(v, i)(amplitude * np.sin(phase))
+    first = 2 * np.mean(out * np.sin(phase))
+    third = 2 * np.mean(out * np.sin(3 * phase))
+    ratio = float(first / amplitude / slope)
+    if harmonics:
+        return ratio, float(abs(third / first))
+    return ratio
+
+
+# ------------------------------------------------------------------------------
 # Loop gain
 # ------------------------------------------------------------------------------
 
@@ -415,6 +493,31 @@ def _loop(freq, loop_gain):
         raise MeasureError(f"loop gain phase is {phase[0]:.1f} deg at the lowest frequency, "
                            "not negative feedback")
     return freq, _db(loop_gain), phase
+
+
+def middlebrook(returned, forward, through):
+    """Loop gain at a break from Middlebrook's voltage and current injections.
+
+    A voltage source in series with the loop (its + node on the driving
+    side) gives returned and forward, the voltages on its two sides; a current
+    injected into its forward node gives through, the source's branch current
+    from the driving side. T_v = -returned / forward and T_i = -through /
+    (1 + through) combine as (T_v T_i - 1) / (T_v + T_i + 2), whatever the
+    impedances on either side of the break.
+    """
+    try:
+        returned, forward, through = (np.asarray(x, dtype=complex) for x in (returned, forward, through))
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"injection data are not numeric: {error}") from None
+    if not (returned.shape == forward.shape == through.shape) or returned.ndim != 1 or returned.size < 3:
+        raise MeasureError("the three injection vectors need one equal length of at least 3")
+    if not all(np.all(np.isfinite(x)) for x in (returned, forward, through)):
+        raise MeasureError("injection data hold non-finite values")
+    if np.any(forward == 0) or np.any(through == -1):
+        raise MeasureError("an injection gave no forward signal, so the loop was not broken there")
+    voltage = -returned / forward
+    current = -through / (1 + through)
+    return (voltage * current - 1) / (voltage + current + 2)
 
 
 def phase_margin_deg(freq, loop_gain):

@@ -25,8 +25,8 @@ rt0 trim0 0 1k
 * ------------------------------------------------------------------------------
 * Mixer source and output load
 * ------------------------------------------------------------------------------
-vsp sp 0 0.45
-vsn sn 0 0.45
+vsp sp 0 0.40
+vsn sn 0 0.40
 rsp sp inp 1k
 rsn sn inn 1k
 cload outp outn 2p

@@ -9,7 +9,7 @@
 .include ota_int.sp
 .include ota_osc.sp
 
-.subckt biquad bpp bpn lpp lpn osc_on kickp kickn vdd vss vbp vbpc vbn vbnc vref vcm kd=0.0732 kt=0.0637
+.subckt biquad bpp bpn lpp lpn osc_on kickp kickn vdd vss vbp vbpc vbn vbnc vref vcm kd=0.0760 kt=0.0637
 
 * ------------------------------------------------------------------------------
 * Integrators
@@ -23,7 +23,7 @@ xib lpp lpn bpp bpn vdd vss vbp vbpc vbn vref vcm ota_int
 * ------------------------------------------------------------------------------
 * Q0 = 15.7 needs 1 / 15.7 = 0.0637 of net damping; each integrator lags by
 * about 4.7 mrad at f0 (boosted DC gain included), so the damping OTA carries
-* kd = 0.0637 + 2 x 0.0047 and the rest of the nodes' own loads
+* kd = 0.0760 (set on the ac bench for Q0 = 15.7 at tt)
 xd bpp bpn bpn bpp vdd vdd vss vbp vbpc vbn vbnc vcm ota_gm k={kd}
 * test damping, positive feedback, on in test mode only
 xt bpp bpn bpp bpn osc_on vdd vss vbp vbpc vbn vbnc vcm ota_osc k={kt}

@@ -33,7 +33,7 @@ CORNERS         = ("tt", "ss", "ff", "sf", "fs")
 DEFAULT_CORNERS = ("tt", "ss", "ff")
 HOT_COLD        = ("ss", "ff")
 TEMPERATURES    = (-40, 27, 125)         # C
-LENGTHS         = (0.13, 0.5, 1, 2, 12)  # um
+LENGTHS         = (0.13, 0.5, 0.7, 1, 2, 4, 12)  # um
 DRAIN_VOLTAGES  = (0.2, 0.6)             # V, magnitude
 WIDTH           = 5                      # um, one finger
 SUPPLY          = 1.2                    # V, sweep end and PMOS source
@@ -54,8 +54,9 @@ class TableError(RuntimeError):
 # Key operating points of the circuits
 # ------------------------------------------------------------------------------
 
-# Densities at the nominal code, I_u = 5 uA and k = 1. A target is given only
-# where a circuit comment states the gm/ID it was sized for.
+# Densities at tt with the servo's unit current I_u = 5 uA (0.25 uA/um on the
+# vbp and vbn lines). A target is given only where a circuit comment states
+# the gm/ID it was sized for. cell names the file in circuits/.
 
 
 @dataclass(frozen=True)
@@ -69,32 +70,37 @@ class OperatingPoint:
 
 
 OPERATING_POINTS = (
-    OperatingPoint("ota_fc", "xip xin",   "sg13_lv_pmos", 0.5,  100 / 110,  15),
-    OperatingPoint("ota_fc", "xtp xtn",   "sg13_lv_pmos", 1,    100 / 200),
-    OperatingPoint("ota_fc", "xopp xopn", "sg13_lv_pmos", 1,    40 / 80),
-    OperatingPoint("ota_fc", "xocp xocn", "sg13_lv_pmos", 0.5,  40 / 80),
-    OperatingPoint("ota_fc", "xsfp xsfn", "sg13_lv_nmos", 2,    112 / 78),
-    OperatingPoint("ota_fc", "xscp xscn", "sg13_lv_nmos", 2,    28 / 19.6),
-    OperatingPoint("ota_fc", "xncp xncn", "sg13_lv_nmos", 1,    40 / 40),
-    OperatingPoint("ota_fc", "xctp xctn", "sg13_lv_pmos", 1,    14 / 28),
-    OperatingPoint("ota_fc", "xcsp xcrp", "sg13_lv_pmos", 0.5,  7 / 7.6),
-    OperatingPoint("ota_fc", "xcd",       "sg13_lv_nmos", 2,    14 / 9.8),
-    OperatingPoint("bias",   "xref xbig", "sg13_lv_pmos", 0.5,  0.92,       15),
-    OperatingPoint("bias",   "xmir xdio", "sg13_lv_nmos", 12,   0.92 * 4.7 / 40),
-    OperatingPoint("bias",   "xpu",       "sg13_lv_pmos", 1,    5 / 10),
-    OperatingPoint("bias",   "xpuc",      "sg13_lv_pmos", 0.5,  5 / 10),
-    OperatingPoint("bias",   "xnu",       "sg13_lv_nmos", 2,    5 / 3.5),
-    OperatingPoint("bias",   "xnuc",      "sg13_lv_nmos", 1,    5 / 5),
-    OperatingPoint("bias",   "xncd",      "sg13_lv_nmos", 1,    5 / 5),
-    OperatingPoint("bias",   "xlsink",    "sg13_lv_nmos", 2,    5 / 4),
-    OperatingPoint("bias",   "xlina",     "sg13_lv_pmos", 0.5,  2.5 / 20),
+    OperatingPoint("ota_int", "xip xin",   "sg13_lv_pmos", 0.5,  75 / 90,    15),
+    OperatingPoint("ota_int", "xtp xtn",   "sg13_lv_pmos", 1,    75 / 300),
+    OperatingPoint("ota_int", "xopp xopn", "sg13_lv_pmos", 1,    120 / 480),
+    OperatingPoint("ota_int", "xocp xocn", "sg13_lv_pmos", 2,    120 / 480),
+    OperatingPoint("ota_int", "xsfp xsfn", "sg13_lv_nmos", 2,    135 / 540),
+    OperatingPoint("ota_int", "xscp xscn", "sg13_lv_nmos", 2,    45 / 180),
+    OperatingPoint("ota_int", "xncp xncn", "sg13_lv_nmos", 0.7,  120 / 200),
+    OperatingPoint("ota_int", "xb1p xb2p", "sg13_lv_pmos", 1,    20 / 32),
+    OperatingPoint("ota_int", "xb3p xb4p", "sg13_lv_nmos", 1,    20 / 8),
+    OperatingPoint("ota_int", "xb5p xb6p", "sg13_lv_nmos", 1,    20 / 32),
+    OperatingPoint("ota_int", "xctp xctn", "sg13_lv_pmos", 1,    10 / 40),
+    OperatingPoint("ota_int", "xcsp xcrp", "sg13_lv_pmos", 0.5,  5 / 6),
+    OperatingPoint("ota_int", "xcd",       "sg13_lv_nmos", 2,    10 / 40),
+    OperatingPoint("ota_gm",  "xncp xncn", "sg13_lv_nmos", 1,    120 / 400),
+    OperatingPoint("bias",    "xref xbig", "sg13_lv_pmos", 0.5,  0.92,       15),
+    OperatingPoint("bias",    "xmir xdio", "sg13_lv_nmos", 12,   0.92 * 4.7 / 40),
+    OperatingPoint("bias",    "xpu",       "sg13_lv_pmos", 1,    20 / 80),
+    OperatingPoint("bias",    "xnu",       "sg13_lv_nmos", 2,    20 / 80),
+    OperatingPoint("bias",    "xnuc",      "sg13_lv_nmos", 1,    20 / 65),
+    OperatingPoint("bias",    "xpcd",      "sg13_lv_pmos", 2,    5 / 20),
+    OperatingPoint("bias",    "xncd",      "sg13_lv_nmos", 1,    5 / 15),
+    OperatingPoint("bias",    "xvf",       "sg13_lv_pmos", 0.5,  5 / 80),
+    OperatingPoint("bias",    "xvcp",      "sg13_lv_pmos", 0.5,  5 / 6),
 )
 TARGET_TOLERANCE = 0.1
 
-# The vbn diode has the sinks' length, so the copy ratio is W/L alone up to
-# the difference in drain voltage.
+# Mirrors across a cell boundary, at equal length and finger width, so the
+# copy ratio is W/L alone up to the difference in drain voltage.
 MIRRORS = (
-    (("bias", "xnu"), ("ota_fc", "xsfp xsfn")),
+    (("bias", "xnu"), ("ota_int", "xsfp xsfn")),
+    (("bias", "xpu"), ("ota_int", "xtp xtn")),
 )
 
 

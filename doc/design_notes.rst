@@ -6,7 +6,12 @@ denflf design notes
 =============================
 
 Each note gives the failure as it was seen, its cause and the fix. All runs
-were made on the schematic at tt unless a note says otherwise.
+were made on the schematic at tt unless a note says otherwise. Notes 1.1 to
+1.7 belong to the first cut; notes 1.8 onward to its revision around the
+Gm-R servo. Runs named "scratch" were made outside the benches, on the
+integrator or the whole filter with an ideal unit current in place of the
+servo, while the servo was being designed; they are not repeatable from the
+repository and are quoted only to explain a choice.
 
 1.1 Wide single fingers
 -----------------------
@@ -73,3 +78,61 @@ With gmin stepping disabled (gminsteps=0) the operating point of the whole
 filter fell back to source stepping and then to a transient operating point
 that took minutes. ngspice's default order (gmin stepping first) converges in
 about 6 s at tt, so the benches keep the default.
+
+1.8 Booster gain and the folding-node lag
+-----------------------------------------
+
+The first regulated cascode of the revision (a 5-transistor PMOS-input
+booster at one I_u) raised the DC gain only from 50 to 58 dB and made the
+lag at f0 worse, from 3.3 to 7.2 mrad (scratch, integrator alone). Its gain
+was 8, because a single stage in this process reaches a gm/gds of 10 to 25,
+and its output pole sat near 1 MHz on the cascode's gate. The folding node
+then looks inductive at f0, and the sinks' output conductance turns that
+into phase. The booster now carries 8 I_u with self-cascoded NMOS loads, and
+the sinks are 2 um long, so the integrator keeps 54 to 69 dB and -3.9 to
+-5.6 mrad over the four corners (scratch).
+
+1.9 VCM from a resistor drop
+----------------------------
+
+VCM was first VDD minus the pair's |VGS| minus I_u times 24 kOhm. At ss_hot
+the servo needs 1.9 times the tt current, so the drop reached 0.28 V, VCM
+fell to 0.29 V and the NMOS cascodes left saturation (DC gain 28 dB,
+scratch). A wide PMOS follower on vbp now puts the replica's source one
+tail VDSAT below VDD, which tracks the tails instead of the current.
+
+1.10 Mirror ratios between finger widths
+----------------------------------------
+
+With the vbn diode drawn as one 8.3 um finger and the sinks as 5 um fingers
+the fixed sinks carried 33% less than designed at ss_cold and the output
+common mode ran to 0.94 V. Every mirror now uses equal finger widths, and
+the vbn diode is cascoded so that it sees the sinks' VDS.
+
+1.11 CMFB balance point
+-----------------------
+
+With the fixed sinks at 30 of the 39 I_u that the tails and output sources
+should carry, the output common mode sat 40 mV under VCM at ss_hot, because
+those sources deliver 5 to 10% less at their low VDS. The fixed sinks carry
+27 I_u, which puts the CMFB near the middle of its range (common mode within
+30 mV of VCM at the four corners, scratch).
+
+1.12 Small transconductors against the design ratios
+----------------------------------------------------
+
+The plain-cascode transconductors came out 3 to 5% under their k times the
+integrator's Gm (scratch, outputs held at VCM), mostly from the loss at
+their folding nodes, with the finger rounding of their tails on top. The
+ratio moved by under 0.3% over the corners, so each k in denflf.sp is
+calibrated once at tt to put its Gm on the design ratio within 0.1%.
+
+1.13 Sign of the current injection in the CMFB bench
+----------------------------------------------------
+
+The first cut combined Middlebrook's two injections with T_i = i / (1 + i),
+where i is the break source's branch current; the right ratio is
+-i / (1 + i). A known two-loop case (tests/cases/wrdata_cases.cir, with its
+test in tests/test_measure.py) now pins the combination, which lives in the
+measurement library. Every CMFB figure of the first cut was computed with
+the wrong sign, so none of them is quoted any more.

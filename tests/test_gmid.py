@@ -229,7 +229,7 @@ def test_garbled_run(fake_kit, monkeypatch, capsys):
 def test_operating_points_name_real_devices():
     for point in gmid.OPERATING_POINTS:
         assert point.device in gmid.DEVICES and point.length in gmid.LENGTHS
-        text = (ROOT / "circuits" / f"{point.cell if point.cell == 'bias' else 'ota_gm'}.sp").read_text()
+        text = (ROOT / "circuits" / f"{point.cell}.sp").read_text()
         for name in point.instances.split():
             assert f"\n{name} " in text, name
     for names in gmid.MIRRORS:

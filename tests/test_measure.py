@@ -459,3 +459,146 @@ def test_growth_q_bad_frequency_raises():
     time, v = _growing(-16.0)
     with pytest.raises(MeasureError):
         m.growth_q(time, v, -2e6)
+
+
+# ------------------------------------------------------------------------------
+# Middlebrook's double injection on two loops closed at one node
+# ------------------------------------------------------------------------------
+
+def two_loops(freq):
+    """T of the wrdata_cases.cir loop: (g1 + g2) Zs Zl / (Zs + Zl)."""
+    s = 2j * np.pi * freq
+    zs = 10e3 / (1 + s * 10e3 * 10e-12)
+    zl = 100e3 / (1 + s * 100e3 * 10e-12)
+    return 3e-3 * zs * zl / (zs + zl)
+
+
+def test_middlebrook_two_loops():
+    freq, (returned, forward) = m.read_ac(CASES / "loop_v.txt", vectors=2)
+    freq_i, (through,) = m.read_ac(CASES / "loop_i.txt", vectors=1)
+    assert np.array_equal(freq, freq_i)
+    loop = m.middlebrook(returned, forward, through)
+    assert np.allclose(loop, two_loops(freq), rtol=1e-4)
+    assert abs(loop[0]) == pytest.approx(27.27, rel=1e-3)
+    # the voltage injection alone reads the loading as gain
+    assert abs(-returned[0] / forward[0]) == pytest.approx(30.1, rel=1e-3)
+    assert m.phase_margin_deg(freq, loop) == pytest.approx(
+        m.phase_margin_deg(freq, two_loops(freq)), abs=0.05)
+
+
+def test_middlebrook_swapped_current_sign_is_wrong():
+    freq, (returned, forward) = m.read_ac(CASES / "loop_v.txt", vectors=2)
+    _, (through,) = m.read_ac(CASES / "loop_i.txt", vectors=1)
+    slipped = m.middlebrook(returned, forward, -through)
+    assert not np.allclose(slipped, two_loops(freq), rtol=0.1)
+
+
+@pytest.mark.parametrize("returned, forward, through", [
+    ([1, 2, 3], [1, 1], [0.5, 0.5, 0.5]),
+    ([1, 2, 3], [1, 0, 1], [0.5, 0.5, 0.5]),
+    ([1, 2, 3], [1, 1, 1], [0.5, -1, 0.5]),
+    ([1, np.nan, 3], [1, 1, 1], [0.5, 0.5, 0.5]),
+    (["a", 2, 3], [1, 1, 1], [0.5, 0.5, 0.5]),
+])
+def test_middlebrook_garbled_raises(returned, forward, through):
+    with pytest.raises(m.MeasureError):
+        m.middlebrook(returned, forward, through)
+
+
+def test_middlebrook_missing_file_raises():
+    with pytest.raises(m.MeasureError):
+        m.read_ac(CASES / "loop_missing.txt", vectors=1)
+
+
+# ------------------------------------------------------------------------------
+# Start-up against the designed value
+# ------------------------------------------------------------------------------
+
+def test_settle_time_known_exponential():
+    t = np.linspace(0, 20e-6, 20001)
+    y = 5e-6 * (1 - np.exp(-(t - 1e-6).clip(0) / 1e-6))
+    # 2% of the target is reached ln(50) time constants after the start
+    assert m.settle_time(t, y, 5e-6, 1e-6, 19e-6) == pytest.approx(math.log(50) * 1e-6, rel=1e-3)
+    assert m.settle_time(t, y, 5e-6, 1e-6, 19e-6, tolerance=0.1) == pytest.approx(math.log(10) * 1e-6, rel=1e-3)
+
+
+def test_settle_time_counts_from_its_own_start():
+    t = np.linspace(0, 20e-6, 20001)
+    y = 5e-6 * (1 - np.exp(-(t - 1e-6).clip(0) / 1e-6))
+    assert m.settle_time(t, y, 5e-6, 0.5e-6, 19e-6) == pytest.approx(0.5e-6 + math.log(50) * 1e-6, rel=1e-3)
+
+
+@pytest.mark.parametrize("level", [0.0, 1e-9, 4.0e-6, 6.0e-6])
+def test_settle_time_wrong_end_raises(level):
+    t = np.linspace(0, 20e-6, 2001)
+    y = np.full_like(t, level)
+    with pytest.raises(MeasureError):
+        m.settle_time(t, y, 5e-6, 1e-6, 19e-6)
+
+
+@pytest.mark.parametrize("target, window", [(0, (1e-6, 19e-6)), (5e-6, (19e-6, 1e-6)), (5e-6, (1e-6, 30e-6))])
+def test_settle_time_bad_arguments_raise(target, window):
+    t = np.linspace(0, 20e-6, 2001)
+    y = np.full_like(t, 5e-6)
+    with pytest.raises(MeasureError):
+        m.settle_time(t, y, target, *window)
+
+
+def test_settle_time_garbled_trace_raises():
+    t = np.linspace(0, 20e-6, 2001)
+    y = np.full_like(t, 5e-6)
+    y[100] = np.nan
+    with pytest.raises(MeasureError):
+        m.settle_time(t, y, 5e-6, 1e-6, 19e-6)
+
+
+# ------------------------------------------------------------------------------
+# Describing gain of a static transfer
+# ------------------------------------------------------------------------------
+
+def test_describing_gain_known_cubic():
+    v = np.linspace(-0.2, 0.2, 401)
+    g, c = 1e-3, 0.5e-3
+    i = g * v - c * v ** 3
+    ratio, hd3 = m.describing_gain(v, i, 0.1, harmonics=True)
+    # fundamental g A - 3/4 c A^3, third c A^3 / 4
+    assert ratio == pytest.approx(1 - 0.75 * c * 0.01 / g, rel=1e-6)
+    assert hd3 == pytest.approx((c * 1e-3 / 4) / (g * 0.1 - 0.75 * c * 1e-3), rel=1e-4)
+
+
+def test_describing_gain_sign_and_scale():
+    v = np.linspace(-0.2, 0.2, 401)
+    expanding = 1e-3 * v + 0.5e-3 * v ** 3
+    assert m.describing_gain(v, expanding, 0.1) > 1
+    assert m.describing_gain(v, -2 * expanding, 0.1) == pytest.approx(m.describing_gain(v, expanding, 0.1))
+
+
+@pytest.mark.parametrize("v, i, amplitude", [
+    (np.linspace(-0.05, 0.2, 101), np.linspace(-0.05, 0.2, 101), 0.1),
+    (np.linspace(0.01, 0.2, 101), np.linspace(0.01, 0.2, 101), 0.05),
+    (np.linspace(-0.2, 0.2, 101), np.zeros(101), 0.1),
+    (np.linspace(-0.2, 0.2, 101), np.full(101, np.nan), 0.1),
+    (np.linspace(-0.2, 0.2, 101), np.linspace(-0.2, 0.2, 100), 0.1),
+    (np.linspace(-0.2, 0.2, 101), np.linspace(-0.2, 0.2, 101), -0.1),
+])
+def test_describing_gain_bad_input_raises(v, i, amplitude):
+    with pytest.raises(MeasureError):
+        m.describing_gain(v, i, amplitude)
+
+
+def test_phase_at_lossy_integrator():
+    freq = np.logspace(0, 8, 801)
+    s = 2j * np.pi * freq
+    # DC gain 1000, unity near 2 MHz, one excess pole at 400 MHz
+    h = 1000 / (1 + s * 1000 / (2 * np.pi * 2e6)) / (1 + s / (2 * np.pi * 400e6))
+    expected = -math.atan(2e6 * 1000 / 2e6) - math.atan(2e6 / 400e6)
+    assert m.phase_at(freq, h, 2e6) == pytest.approx(expected, abs=2e-5)
+    # error against -pi/2: about +1 mrad of loss less 5 mrad of lag
+    assert 1000 * (m.phase_at(freq, h, 2e6) + math.pi / 2) == pytest.approx(1.0 - 5.0, abs=0.05)
+    assert m.phase_at(freq, -h, 2e6) == pytest.approx(expected + math.pi, abs=2e-5)
+
+
+@pytest.mark.parametrize("h, f", [(np.ones(11), 10.0), (np.full(11, 1 + 0j), 1e6), (np.zeros(11, complex), 10.0)])
+def test_phase_at_bad_input_raises(h, f):
+    with pytest.raises(MeasureError):
+        m.phase_at(np.logspace(0, 2, 11), h, f)

@@ -1,0 +1,167 @@
+# ==============================================================================
+# integrator.py : integrator gain, phase error, headroom and compression
+# ==============================================================================
+
+import math
+import re
+
+import filter as bench
+import measure
+
+F0 = bench.F_CENTRE
+
+# The integrator drives its own 30 pF (two arrays as in the biquad, with the
+# 1 pF common-mode capacitors) and the next integrator's input; its inputs sit
+# at vcm. The code is the one that puts this integrator's own unity-gain
+# frequency Gm / 2 pi C at f0 at 27 C and 1.2 V, a stand-in for the filter's
+# trim that needs no whole-filter run.
+LOAD = """\
+xc1 outp outn cap_cmim w=50u l=50u
+xc2 outp outn cap_cmim w=50u l=50u
+xc3 outp outn cap_cmim w=50u l=50u
+xc4 outp outn cap_cmim w=50u l=50u
+xc5 outn outp cap_cmim w=50u l=50u
+xc6 outn outp cap_cmim w=50u l=50u
+xc7 outn outp cap_cmim w=50u l=50u
+xc8 outn outp cap_cmim w=50u l=50u
+xg1 outp 0 cap_cmim w=25.8u l=25.8u
+xg2 outn 0 cap_cmim w=25.8u l=25.8u
+xnext nxp nxn outp outn vdd 0 vbp vbpc vbn vref vcm ota_int
+xcn1 nxp nxn cap_cmim w=50u l=50u
+"""
+
+NODES = {
+    "vcm_v": "v(vcm)",
+    "out_cm_v": "(v(outp)+v(outn))/2",
+    "fold_v": "v(xdut.xcore.foldp)",
+    "tail_vsd_v": "v(vdd)-v(xdut.sp)",
+    "top_vsd_v": "v(vdd)-v(xdut.xcore.topp)",
+    "ncas_vds_v": "v(outp)-v(xdut.xcore.foldp)",
+}
+DEVICES = {
+    "tail": ("xtp", "p"), "sink": ("xsfp", "n"), "ncas": ("xncp", "n"), "top": ("xopp", "p"), "pcas": ("xocp", "p"),
+}
+
+
+def fixture(code, drive):
+    lines = [
+        f"* code {code}",
+        f'.include "{bench.ROOT}/circuits/ota_int.sp"',
+        f'.include "{bench.ROOT}/circuits/bias.sp"',
+        f'.include "{bench.ROOT}/circuits/servo.sp"',
+        "vdd vdd 0 {vdd}",
+        "ven enp 0 {vdd}",
+        "ren enp en 1k",
+    ]
+    for bit, level in enumerate(bench.code_bits(code)):
+        lines += [f"vt{bit} t{bit}p 0 {{vdd*{level}}}", f"rt{bit} t{bit}p trim{bit} 1k"]
+    lines += [
+        "xbias  vdd 0 en vbp vbpc vbn vbnc vref vcm iref1 iref2 bias",
+        "xservo vdd 0 en trim0 trim1 trim2 trim3 trim4 iref1 iref2 vbp vbpc vbn vref vcm servo",
+        drive,
+        "xdut outp outn inp inn vdd 0 vbp vbpc vbn vref vcm ota_int",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+AC_DRIVE = "vip inp vcm dc 0 ac 0.5\nvin inn vcm dc 0 ac -0.5\n" + LOAD
+# outputs held at vcm by 0 V sources, which read the output current
+DC_DRIVE = "vd d 0 0\neip inp vcm d 0 0.5\nein inn vcm d 0 -0.5\nvop outp vcm 0\nvon outn vcm 0\n"
+
+
+def unity_frequency(context, name, header, code):
+    data = context.folder / f"{name}.txt"
+    control = f"save outp outn\nac dec 200 0.5e6 8e6\nwrdata {data} v(outp)-v(outn)"
+    bench.run(context, name, header, fixture(code, AC_DRIVE), control)
+    freq, (h,) = measure.read_ac(data, vectors=1)
+    below = [index for index in range(1, len(freq)) if abs(h[index]) < 1 <= abs(h[index - 1])]
+    if not below:
+        raise bench.BenchError(f"{name}: the integrator gain never falls through 1 in 0.5 to 8 MHz")
+    index = below[0]
+    x0, x1 = math.log(freq[index - 1]), math.log(freq[index])
+    y0, y1 = math.log(abs(h[index - 1])), math.log(abs(h[index]))
+    return math.exp(x0 - y0 * (x1 - x0) / (y1 - y0))
+
+
+def trim_search(context):
+    header = context.at_trim_conditions()
+    tried = {}
+
+    def f_of(code):
+        if code not in tried:
+            tried[code] = unity_frequency(context, f"trim_code{code}", header, code)
+        return tried[code]
+
+    low, high = 0, 2 ** bench.TRIM_BITS - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if f_of(middle) < F0:
+            low = middle
+        else:
+            high = middle
+    return min((low, high), key=lambda code: abs(math.log(f_of(code) / F0)))
+
+
+def small_signal(context, code):
+    data = context.folder / "ac.txt"
+    probes = [f"@n.xdut.xcore.{name}.nsg13_lv_{kind}mos[{quantity}]"
+              for name, kind in DEVICES.values() for quantity in ("vds", "vdss")]
+    control = "\n".join([
+        "op",
+        "print " + " ".join(f"{name}={expression}" for name, expression in NODES.items()),
+        "print " + " ".join(probes),
+        "save outp outn",
+        "ac dec 50 1 1e8",
+        f"wrdata {data} v(outp)-v(outn)",
+    ])
+    text = bench.run(context, "ac", context.header, fixture(code, AC_DRIVE), control)
+    values = {}
+    for name in NODES:
+        found = re.search(rf"(?m)^{name}\s*=\s*(\S+)", text)
+        if not found:
+            raise bench.BenchError(f"the operating point printed no {name}")
+        values[name] = float(found[1])
+    for label, (name, kind) in DEVICES.items():
+        found = {}
+        for quantity in ("vds", "vdss"):
+            match = re.search(rf"(?m)^@n\.xdut\.xcore\.{name}\.nsg13_lv_{kind}mos\[{quantity}\]\s*=\s*(\S+)", text)
+            if not match:
+                raise bench.BenchError(f"the operating point printed no {quantity} of {name}")
+            found[quantity] = abs(float(match[1]))
+        values[f"{label}_margin_mv"] = 1000 * (found["vds"] - found["vdss"])
+
+    freq, (h,) = measure.read_ac(data, vectors=1)
+    values["dc_gain_db"] = measure.gain_at_db(freq, h, 1.0)
+    phase = measure.phase_at(freq, h, F0)
+    values["phase_error_mrad"] = 1000 * (phase + math.pi / 2)
+    return values
+
+
+def large_signal(context, code):
+    data = context.folder / "dc.txt"
+    control = "\n".join([
+        "dc vd -0.25 0.25 0.0025",
+        "let iout = (vop#branch - von#branch)/2",
+        f"wrdata {data} iout",
+    ])
+    bench.run(context, "dc", context.header, fixture(code, DC_DRIVE), control)
+    sweep, (current,) = measure.read_tran(data, vectors=1)
+    ratio_100, _ = measure.describing_gain(sweep, current, 0.1, harmonics=True)
+    _, hd3_80 = measure.describing_gain(sweep, current, 0.08, harmonics=True)
+    ratio_50 = measure.describing_gain(sweep, current, 0.05)
+    return {"gm_100mv_ratio": ratio_100, "gm_50mv_ratio": ratio_50, "hd3_80mv_pct": 100 * hd3_80}
+
+
+def integrator():
+    context = bench.Context()
+    code = bench.forced_code()
+    if code is None:
+        code = trim_search(context)
+    values = {"trim_code": code}
+    values |= small_signal(context, code)
+    values |= large_signal(context, code)
+    bench.report(values)
+
+
+if __name__ == "__main__":
+    bench.main(integrator)

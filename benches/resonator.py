@@ -1,0 +1,82 @@
+# ==============================================================================
+# resonator.py : Q0 of one biquad alone at its trimmed code
+# ==============================================================================
+
+import math
+
+import filter as bench
+import measure
+
+# The biquad is driven like biquad 1 in the filter: the mixer source through
+# 1 kOhm per side into a g_in transconductor on the resonator node.
+DRIVER_K = 0.09304
+
+
+def fixture(code):
+    lines = [
+        f"* code {code}",
+        f'.include "{bench.ROOT}/circuits/bias.sp"',
+        f'.include "{bench.ROOT}/circuits/servo.sp"',
+        f'.include "{bench.ROOT}/circuits/ota_gm.sp"',
+        "vdd vdd 0 {vdd}",
+        "ven enp 0 {vdd}",
+        "ren enp en 1k",
+    ]
+    for bit, level in enumerate(bench.code_bits(code)):
+        lines += [f"vt{bit} t{bit}p 0 {{vdd*{level}}}", f"rt{bit} t{bit}p trim{bit} 1k"]
+    lines += [
+        "xbias  vdd 0 en vbp vbpc vbn vbnc vref vcm iref1 iref2 bias",
+        "xservo vdd 0 en trim0 trim1 trim2 trim3 trim4 iref1 iref2 vbp vbpc vbn vref vcm servo",
+        "vsp sp 0 dc 0.40 ac 0.5",
+        "vsn sn 0 dc 0.40 ac -0.5",
+        "rsp sp inp 1k",
+        "rsn sn inn 1k",
+        f"xdrv bpp bpn inp inn vdd vdd 0 vbp vbpc vbn vbnc vcm ota_gm k={DRIVER_K}",
+        "xdut bpp bpn lpp lpn 0 0 0 vdd 0 vbp vbpc vbn vbnc vref vcm biquad",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def response(context, name, header, code, start, stop, per_decade):
+    data = context.folder / f"{name}.txt"
+    control = "\n".join([
+        "save bpp bpn inp inn",
+        f"ac dec {per_decade} {start} {stop}",
+        f"wrdata {data} v(bpp)-v(bpn) v(inp)-v(inn)",
+    ])
+    bench.run(context, name, header, fixture(code), control)
+    freq, (bp, pins) = measure.read_ac(data, vectors=2)
+    return measure.resonance(freq, bp / pins)
+
+
+def trim_search(context):
+    """Bisect the biquad's own f0 at 27 C and 1.2 V; f0 rises with the code."""
+    header = context.at_trim_conditions()
+    tried = {}
+
+    def f0_of(code):
+        if code not in tried:
+            tried[code] = response(context, f"trim_code{code}", header, code, 1.0e6, 4.0e6, 300)[0]
+        return tried[code]
+
+    low, high = 0, 2 ** bench.TRIM_BITS - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if f0_of(middle) < bench.F_CENTRE:
+            low = middle
+        else:
+            high = middle
+    return min((low, high), key=lambda code: abs(math.log(f0_of(code) / bench.F_CENTRE)))
+
+
+def resonator():
+    context = bench.Context()
+    code = bench.forced_code()
+    if code is None:
+        code = trim_search(context)
+    f0, q0 = response(context, "resonance", context.header, code, 1.0e6, 4.0e6, 2000)
+    bench.report({"trim_code": code, "f0_mhz": f0 / 1e6, "q0": q0})
+
+
+if __name__ == "__main__":
+    bench.main(resonator)
