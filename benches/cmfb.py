@@ -23,31 +23,26 @@ ibrk 0 cmi dc 0 ac 0
 xcore outp outn inp inn sp sn cmo cmi onc vdd vss vbp vbpc vbn vbnc vcm ota_fc k={k}
 xrs sp sn vss ota_rs k={k}
 .ends ota_gm
-.subckt ota_osc outp outn inp inn on vdd vss vbp vbpc vbn vbnc vcm k=1
-von on onc dc 0
-vbrk cmo cmi dc 0 ac 0
-ibrk 0 cmi dc 0 ac 0
-xcore outp outn inp inn src src cmo cmi onc vdd vss vbp vbpc vbn vbnc vcm ota_fc k={k}
-.ends ota_osc
 """
 
-# transconductors driving each node, by instance in denflf
+# Transconductors driving each node, by instance in denflf. The test damping
+# (xb*.xt) has no common-mode loop of its own: its pair's drains sit on the
+# resonator nodes, whose common mode the other loops hold.
 NODES = {
-    "bp1": ["xb1.xia.xgm", "xb1.xd", "xb1.xt", "xgin", "xgf2", "xgf3"],
+    "bp1": ["xb1.xia.xgm", "xb1.xd", "xgin", "xgf2", "xgf3"],
     "lp1": ["xb1.xib.xgm"],
-    "bp2": ["xb2.xia.xgm", "xb2.xd", "xb2.xt", "xgc2"],
-    "bp3": ["xb3.xia.xgm", "xb3.xd", "xb3.xt", "xgc3"],
+    "bp2": ["xb2.xia.xgm", "xb2.xd", "xgc2"],
+    "bp3": ["xb3.xia.xgm", "xb3.xd", "xgc3"],
     "out": ["xgs1", "xgs2", "xgs3", "xg0"],
 }
 FAMILIES = {
     "integrator": ["xb1.xia.xgm", "xb1.xib.xgm"],
-    "damping": ["xb1.xd", "xb1.xt"],
+    "damping": ["xb1.xd"],
     "input": ["xgin", "xgc2", "xgc3"],
     "feedback": ["xgf2", "xgf3"],
     "summing": ["xgs1", "xgs2", "xgs3", "xg0"],
 }
 OFF_IN_TEST = {"xgin", "xgf2", "xgf3", "xgc2"}
-ON_IN_TEST_ONLY = {"xb1.xt", "xb2.xt", "xb3.xt"}
 
 
 def node_of(instance):
@@ -55,9 +50,7 @@ def node_of(instance):
 
 
 def active(instance, mode):
-    if mode == "normal":
-        return instance not in ON_IN_TEST_ONLY
-    return instance not in OFF_IN_TEST and (instance == "xb1.xt" or instance not in ON_IN_TEST_ONLY)
+    return mode == "normal" or instance not in OFF_IN_TEST
 
 
 def case_control(instance, case, mode, vdd, data):

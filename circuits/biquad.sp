@@ -25,7 +25,7 @@ xib lpp lpn bpp bpn vdd vss vbp vbpc vbn vref vcm ota_int
 * about 4.7 mrad at f0 (boosted DC gain included), so the damping OTA carries
 * kd = 0.0637 + 2 x 0.0047 and the rest of the nodes' own loads
 xd bpp bpn bpn bpp vdd vdd vss vbp vbpc vbn vbnc vcm ota_gm k={kd}
-* test damping, positive feedback, on in test mode only
+* test damping with its amplitude loop, on in test mode only
 xt bpp bpn bpp bpn osc_on vdd vss vbp vbpc vbn vbnc vcm ota_osc k={kt}
 
 * ------------------------------------------------------------------------------

@@ -61,7 +61,7 @@ The table below lists where each part of the IP lives.
 
 | folder | contents |
 |---|---|
-| circuits/ | hand-written SPICE subcircuits, one block a file: ota_gm (unit transconductor), ota_int, ota_osc, biquad, bias, slicer and the analog top denflf |
+| circuits/ | hand-written SPICE subcircuits, one block a file: ota_gm (unit transconductor), ota_int, ota_osc and its level detector, biquad, bias, slicer and the analog top denflf |
 | rtl/ | test_counter.sv, the test-mode sequencer and edge counter |
 | benches/ | ngspice testbenches, the whole-filter bench library with the trim search (filter.py) and the measurement library (measure.py) |
 | design/ | FLF synthesis (flf.py), gm/ID tables (gmid.py) and the response plot |
