@@ -16,7 +16,7 @@ import measure
 # the cells' own wrappers while the transistors still come from the cells.
 # The loop gain is Middlebrook's general one, because the sinks' gate
 # capacitance is not a high impedance at the crossover.
-WRAPPERS = {"ota_gm": "ota_gm.sp", "ota_osc": "ota_osc.sp", "ota_int": "ota_int.sp"}
+WRAPPERS = {"ota_gm": "ota_gm.sp", "ota_int": "ota_int.sp"}
 BREAK = "lbrk cmo cmx 1e-12\nvbrk cmx cmi dc 0 ac 0\nibrk 0 cmi dc 0 ac 0\n"
 OPEN_HENRY = 1e3
 
@@ -36,22 +36,24 @@ def probed_wrappers():
 
 # transconductors driving each node, by instance in denflf
 NODES = {
-    "bp1": ["xb1.xia", "xb1.xd", "xb1.xt", "xgin", "xgf2", "xgf3"],
+    "bp1": ["xb1.xia", "xb1.xd", "xgin", "xgf2", "xgf3"],
     "lp1": ["xb1.xib"],
-    "bp2": ["xb2.xia", "xb2.xd", "xb2.xt", "xgc2"],
-    "bp3": ["xb3.xia", "xb3.xd", "xb3.xt", "xgc3"],
+    "bp2": ["xb2.xia", "xb2.xd", "xgc2"],
+    "bp3": ["xb3.xia", "xb3.xd", "xgc3"],
     "out": ["xgs1", "xgs2", "xgs3", "xg0"],
 }
 # second review, case 4: every OTA on a resonator node belongs to a group
 FAMILIES = {
     "integrator": ["xb1.xia", "xb1.xib"],
-    "damping": ["xb1.xd", "xb1.xt", "xb2.xd", "xb3.xd"],
+    "damping": ["xb1.xd", "xb2.xd", "xb3.xd"],
     "input": ["xgin", "xgc2", "xgc3"],
     "feedback": ["xgf2", "xgf3"],
     "summing": ["xgs1", "xgs2", "xgs3", "xg0"],
 }
+# The test damping (ota_osc) is a cross-coupled pair with no CMFB of its own,
+# so it adds no loop; its level detector's preamplifier is not on a
+# resonator node.
 OFF_IN_TEST = {"xgin", "xgf2", "xgf3", "xgc2"}
-ON_IN_TEST_ONLY = {"xb1.xt", "xb2.xt", "xb3.xt"}
 
 
 def node_of(instance):
@@ -59,9 +61,7 @@ def node_of(instance):
 
 
 def active(instance, mode):
-    if mode == "normal":
-        return instance not in ON_IN_TEST_ONLY
-    return instance not in OFF_IN_TEST and (instance == "xb1.xt" or instance not in ON_IN_TEST_ONLY)
+    return mode == "normal" or instance not in OFF_IN_TEST
 
 
 def case_control(instance, case, mode, data):
