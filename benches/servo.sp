@@ -10,6 +10,7 @@ denflf servo: loop gain, settling, code DAC and error-amplifier headroom
 * ------------------------------------------------------------------------------
 .param b0=0 b1=0 b2=0 b3=0 b4=1
 vdd    vdd   0     {vdd}
+* held high for the operating points; the start-up run redefines it
 ven    enp   0     pwl(0 {vdd} 1 {vdd})
 ren    enp   en    1k
 vt0    t0p   0     {vdd*b0}
@@ -31,9 +32,6 @@ xservo vdd 0 en trim0 trim1 trim2 trim3 trim4 iref1 iref2 vbp vbpc vbn vref vcm 
 * ------------------------------------------------------------------------------
 cbp    vbp   0     140p
 cbn    vbn   0     190p
-
-
-
 
 * ------------------------------------------------------------------------------
 * I_u probe
@@ -90,7 +88,9 @@ foreach code 0 16 30 31
   end
   reset
 
-  * operating point, en high
+  * operating point, en high; the replica Gm is its chord at V_in, per unit
+  * (N I_ref / 3 V_in), and swing is the amplifier output's room to its own
+  * cascode sources, which is where it would rail
   op
   let iu = i(vpm)*1e6
   let idac = (@n.xservo.xfn.nsg13_lv_nmos[ids] + @n.xservo.xfp.nsg13_lv_pmos[ids])/2
@@ -155,7 +155,6 @@ alterparam b4=1
 reset
 alter @ven[pwl] = [ 0 0 1u 0 1.01u $vsupply ]
 tran 10n 26u
-
 let iu_t = i(vpm)*1e6
 meas tran iu_end_ua find iu_t at=25.9u
 let settle_err = abs(iu_t/iu_end_ua - 1)

@@ -175,12 +175,12 @@ xrep1  outp_r outn_r inp_r  inn_r  vdd vss vbp_r vbpc vbn vref vcm ota_int
 xrep2  outp_r outn_r inp_r  inn_r  vdd vss vbp_r vbpc vbn vref vcm ota_int
 xrep3  outp_r outn_r inp_r  inn_r  vdd vss vbp_r vbpc vbn vref vcm ota_int
 
-* 20 kOhm across the outputs: it carries only the error current, and sets the
-* output pole near 4 MHz, outside the loop
+* 20 kOhm across the outputs: it carries only the error current, and keeps
+* the output pole well above the crossover
 xrl    outp_r outn_r vss  rppd w=0.5u l=39u
 
 * local tail line, two copies of the distribution diode at twice its current,
-* which puts its pole (60 pF of replica gates) above 1 MHz at ff_cold code 0
+* which doubles the frequency of its pole (about 60 pF of replica gates)
 xloc   vbp_r  vbp_r  vdd    vdd  sg13_lv_pmos w=160u l=1u   ng=32   as=46.4p  ad=46.4p  ps=338.6u pd=338.6u
 
 * ------------------------------------------------------------------------------
@@ -236,7 +236,8 @@ xclm   vss    ncl    vctl   vdd  sg13_lv_pmos w=4u   l=0.13u        as=1.36p  ad
 xrg    vctl   vgn    vss  rppd w=0.5u l=2u
 
 * sinks, replica and distribution from the same 4u x 4u fingers; strong
-* inversion (gm/ID about 7) keeps vgn near 0.45 V at every corner and code
+* inversion (gm/ID about 7) keeps vgn between 0.34 and 0.62 V at every corner
+* and code
 xsr    vbp_r  vgn    vss    vss  sg13_lv_nmos w=16u  l=4u   ng=4    as=4.64p  ad=4.64p  ps=34.32u pd=34.32u
 xsd    vbp    vgn    vss    vss  sg13_lv_nmos w=8u   l=4u   ng=2    as=2.32p  ad=2.32p  ps=17.16u pd=17.16u
 
