@@ -10,24 +10,24 @@ import measure
 
 F0 = bench.F_CENTRE
 
-# The integrator drives its own 30 pF (two arrays as in the biquad, with the
-# 1 pF common-mode capacitors) and the next integrator's input; its inputs sit
+# The integrator drives its own 28.5 pF (two arrays as in the biquad, with the
+# 2 pF common-mode capacitors) and the next integrator's input; its inputs sit
 # at vcm. The code is the one that puts this integrator's own unity-gain
 # frequency Gm / 2 pi C at f0 at 27 C and 1.2 V, a stand-in for the filter's
 # trim that needs no whole-filter run.
 LOAD = """\
-xc1 outp outn cap_cmim w=50u l=50u
-xc2 outp outn cap_cmim w=50u l=50u
-xc3 outp outn cap_cmim w=50u l=50u
-xc4 outp outn cap_cmim w=50u l=50u
-xc5 outn outp cap_cmim w=50u l=50u
-xc6 outn outp cap_cmim w=50u l=50u
-xc7 outn outp cap_cmim w=50u l=50u
-xc8 outn outp cap_cmim w=50u l=50u
-xg1 outp 0 cap_cmim w=25.8u l=25.8u
-xg2 outn 0 cap_cmim w=25.8u l=25.8u
+xc1 outp outn cap_cmim w=48.7u l=48.7u
+xc2 outp outn cap_cmim w=48.7u l=48.7u
+xc3 outp outn cap_cmim w=48.7u l=48.7u
+xc4 outp outn cap_cmim w=48.7u l=48.7u
+xc5 outn outp cap_cmim w=48.7u l=48.7u
+xc6 outn outp cap_cmim w=48.7u l=48.7u
+xc7 outn outp cap_cmim w=48.7u l=48.7u
+xc8 outn outp cap_cmim w=48.7u l=48.7u
+xg1 outp 0 cap_cmim w=36.5u l=36.5u
+xg2 outn 0 cap_cmim w=36.5u l=36.5u
 xnext nxp nxn outp outn vdd 0 vbp vbpc vbn vref vcm ota_int
-xcn1 nxp nxn cap_cmim w=50u l=50u
+xcn1 nxp nxn cap_cmim w=48.7u l=48.7u
 """
 
 NODES = {
@@ -65,8 +65,11 @@ def fixture(code, drive):
 
 
 AC_DRIVE = "vip inp vcm dc 0 ac 0.5\nvin inn vcm dc 0 ac -0.5\n" + LOAD
-# outputs held at vcm by 0 V sources, which read the output current
-DC_DRIVE = "vd d 0 0\neip inp vcm d 0 0.5\nein inn vcm d 0 -0.5\nvop outp vcm 0\nvon outn vcm 0\n"
+# Outputs held at a buffered copy of vcm by 0 V sources, which read the output
+# current; tied to vcm itself they would load the VCM replica with the
+# OTA's common-mode current.
+DC_DRIVE = ("vd d 0 0\neip inp vcm d 0 0.5\nein inn vcm d 0 -0.5\nevcm vcmx 0 vcm 0 1\n"
+            "vop outp vcmx 0\nvon outn vcmx 0\n")
 
 
 def unity_frequency(context, name, header, code):
@@ -108,7 +111,8 @@ def small_signal(context, code):
               for name, kind in DEVICES.values() for quantity in ("vds", "vdss")]
     control = "\n".join([
         "op",
-        "print " + " ".join(f"{name}={expression}" for name, expression in NODES.items()),
+        *[f"let {name} = {expression}" for name, expression in NODES.items()],
+        "print " + " ".join(NODES),
         "print " + " ".join(probes),
         "save outp outn",
         "ac dec 50 1 1e8",

@@ -31,34 +31,36 @@ xt bpp bpn bpp bpn osc_on vdd vss vbp vbpc vbn vbnc vcm ota_osc k={kt}
 * ------------------------------------------------------------------------------
 * Integrating capacitors
 * ------------------------------------------------------------------------------
-* 30 pF floating a resonator node pair: two 15 pF arrays in antiparallel so
-* each node sees the same plate; 4 units of 50 um x 50 um (3.758 pF) each
-xcb1 bpp bpn cap_cmim w=50u l=50u
-xcb2 bpp bpn cap_cmim w=50u l=50u
-xcb3 bpp bpn cap_cmim w=50u l=50u
-xcb4 bpp bpn cap_cmim w=50u l=50u
-xcb5 bpn bpp cap_cmim w=50u l=50u
-xcb6 bpn bpp cap_cmim w=50u l=50u
-xcb7 bpn bpp cap_cmim w=50u l=50u
-xcb8 bpn bpp cap_cmim w=50u l=50u
-xcl1 lpp lpn cap_cmim w=50u l=50u
-xcl2 lpp lpn cap_cmim w=50u l=50u
-xcl3 lpp lpn cap_cmim w=50u l=50u
-xcl4 lpp lpn cap_cmim w=50u l=50u
-xcl5 lpn lpp cap_cmim w=50u l=50u
-xcl6 lpn lpp cap_cmim w=50u l=50u
-xcl7 lpn lpp cap_cmim w=50u l=50u
-xcl8 lpn lpp cap_cmim w=50u l=50u
+* 28.5 pF floating a resonator node pair: two arrays in antiparallel so
+* each node sees the same plate; 4 units of 48.7 um x 48.7 um (3.56 pF) each,
+* so that the node capacitance with the OTAs and wiring is about 30.3 pF
+xcb1 bpp bpn cap_cmim w=48.7u l=48.7u
+xcb2 bpp bpn cap_cmim w=48.7u l=48.7u
+xcb3 bpp bpn cap_cmim w=48.7u l=48.7u
+xcb4 bpp bpn cap_cmim w=48.7u l=48.7u
+xcb5 bpn bpp cap_cmim w=48.7u l=48.7u
+xcb6 bpn bpp cap_cmim w=48.7u l=48.7u
+xcb7 bpn bpp cap_cmim w=48.7u l=48.7u
+xcb8 bpn bpp cap_cmim w=48.7u l=48.7u
+xcl1 lpp lpn cap_cmim w=48.7u l=48.7u
+xcl2 lpp lpn cap_cmim w=48.7u l=48.7u
+xcl3 lpp lpn cap_cmim w=48.7u l=48.7u
+xcl4 lpp lpn cap_cmim w=48.7u l=48.7u
+xcl5 lpn lpp cap_cmim w=48.7u l=48.7u
+xcl6 lpn lpp cap_cmim w=48.7u l=48.7u
+xcl7 lpn lpp cap_cmim w=48.7u l=48.7u
+xcl8 lpn lpp cap_cmim w=48.7u l=48.7u
 
 * ------------------------------------------------------------------------------
 * Common-mode capacitors
 * ------------------------------------------------------------------------------
-* 1 pF from each resonator node to ground sets the common-mode crossover of
-* the integrators' CMFB; the floating arrays give no common-mode load
-xgbp bpp vss cap_cmim w=25.8u l=25.8u
-xgbn bpn vss cap_cmim w=25.8u l=25.8u
-xglp lpp vss cap_cmim w=25.8u l=25.8u
-xgln lpn vss cap_cmim w=25.8u l=25.8u
+* 2 pF from each resonator node to ground sets the common-mode crossover of
+* the integrators' CMFB near 10 MHz (59 degrees at ff_cold); the floating
+* arrays give no common-mode load
+xgbp bpp vss cap_cmim w=36.5u l=36.5u
+xgbn bpn vss cap_cmim w=36.5u l=36.5u
+xglp lpp vss cap_cmim w=36.5u l=36.5u
+xgln lpn vss cap_cmim w=36.5u l=36.5u
 
 * ------------------------------------------------------------------------------
 * Start capacitors

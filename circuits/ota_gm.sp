@@ -77,10 +77,11 @@ xs32 n31 b   vss rppd w={ws} l=1.5u
 * finger counts are rounded, and the CMFB takes up what the sinks then miss.
 .param u    = {nt/60}
 .param nfix = {max(1, floor(108*u + 0.5))}
-.param nctl = {max(1, floor(36*u + 0.5))}
+.param nctl = {max(1, floor(18*u + 0.5))}
 .param ntop = {max(1, floor(96*u + 0.5))}
 .param ncn  = {max(1, floor(80*u + 0.5))}
 .param ncf  = {max(1, floor(8*u + 0.5))}
+.param ncd  = {max(1, floor(4*u + 0.5))}
 
 * ------------------------------------------------------------------------------
 * Enable gating of the bias lines
@@ -106,11 +107,12 @@ xin foldp inn sn sn sg13_lv_pmos w={nt*1.5u} l=0.5u ng={nt} as={nt*0.435p} ad={n
 * ------------------------------------------------------------------------------
 * Folding sinks
 * ------------------------------------------------------------------------------
-* 36 I_u a side at k = 1: 27 fixed from vbn and 9 from the CMFB mirror
+* 36 I_u a side at k = 1: 27 fixed from vbn and 9 from the CMFB mirror,
+* whose sinks are 1 um long to keep the CMFB diode's pole high
 xsfp foldp nb  vss vss sg13_lv_nmos w={nfix*5u} l=2u ng={nfix} as={nfix*1.45p} ad={nfix*1.45p} ps={nfix*10.58u} pd={nfix*10.58u}
 xsfn foldn nb  vss vss sg13_lv_nmos w={nfix*5u} l=2u ng={nfix} as={nfix*1.45p} ad={nfix*1.45p} ps={nfix*10.58u} pd={nfix*10.58u}
-xscp foldp cmi vss vss sg13_lv_nmos w={nctl*5u} l=2u ng={nctl} as={nctl*1.45p} ad={nctl*1.45p} ps={nctl*10.58u} pd={nctl*10.58u}
-xscn foldn cmi vss vss sg13_lv_nmos w={nctl*5u} l=2u ng={nctl} as={nctl*1.45p} ad={nctl*1.45p} ps={nctl*10.58u} pd={nctl*10.58u}
+xscp foldp cmi vss vss sg13_lv_nmos w={nctl*5u} l=1u ng={nctl} as={nctl*1.45p} ad={nctl*1.45p} ps={nctl*10.58u} pd={nctl*10.58u}
+xscn foldn cmi vss vss sg13_lv_nmos w={nctl*5u} l=1u ng={nctl} as={nctl*1.45p} ad={nctl*1.45p} ps={nctl*10.58u} pd={nctl*10.58u}
 
 * ------------------------------------------------------------------------------
 * Output branch
@@ -136,6 +138,6 @@ xcrp cmo vcm  ct1 ct1 sg13_lv_pmos w={ncf*0.75u} l=0.5u ng={ncf} as={ncf*0.22p} 
 xcsn vss outn ct2 ct2 sg13_lv_pmos w={ncf*0.75u} l=0.5u ng={ncf} as={ncf*0.22p}  ad={ncf*0.22p}  ps={ncf*2.08u}  pd={ncf*2.08u}
 xcrn cmo vcm  ct2 ct2 sg13_lv_pmos w={ncf*0.75u} l=0.5u ng={ncf} as={ncf*0.22p}  ad={ncf*0.22p}  ps={ncf*2.08u}  pd={ncf*2.08u}
 * diode: 2 I_u at balance at k = 1, 1 : 4.5 into each controlled sink
-xcd cmo cmo vss vss sg13_lv_nmos w={ncf*5u} l=2u ng={ncf} as={ncf*1.45p} ad={ncf*1.45p} ps={ncf*10.58u} pd={ncf*10.58u}
+xcd cmo cmo vss vss sg13_lv_nmos w={ncd*5u} l=1u ng={ncd} as={ncd*1.45p} ad={ncd*1.45p} ps={ncd*10.58u} pd={ncd*10.58u}
 
 .ends ota_fc

@@ -62,8 +62,10 @@ xin foldp inn sn sn sg13_lv_pmos w=90u  l=0.5u ng=60 as=26.1p ad=26.1p ps=214.8u
 * VDS, so the CMFB sits near the middle of its range
 xsfp foldp vbn vss vss sg13_lv_nmos w=540u l=2u   ng=108 as=157p  ad=157p  ps=1143u  pd=1143u
 xsfn foldn vbn vss vss sg13_lv_nmos w=540u l=2u   ng=108 as=157p  ad=157p  ps=1143u  pd=1143u
-xscp foldp cmi vss vss sg13_lv_nmos w=180u l=2u   ng=36  as=52.2p ad=52.2p ps=380.9u pd=380.9u
-xscn foldn cmi vss vss sg13_lv_nmos w=180u l=2u   ng=36  as=52.2p ad=52.2p ps=380.9u pd=380.9u
+* the controlled sinks are 1 um long: at 2 um their gates put the CMFB
+* diode's pole at 6 MHz and left the common-mode loop 25 degrees at tt
+xscp foldp cmi vss vss sg13_lv_nmos w=90u  l=1u   ng=18  as=26.1p ad=26.1p ps=190.4u pd=190.4u
+xscn foldn cmi vss vss sg13_lv_nmos w=90u  l=1u   ng=18  as=26.1p ad=26.1p ps=190.4u pd=190.4u
 
 * ------------------------------------------------------------------------------
 * Output branch
@@ -112,6 +114,6 @@ xcsp vss outp ct1 ct1 sg13_lv_pmos w=6u  l=0.5u ng=4 as=1.74p ad=1.74p ps=15u   
 xcrp cmo vcm  ct1 ct1 sg13_lv_pmos w=6u  l=0.5u ng=4 as=1.74p ad=1.74p ps=15u   pd=15u
 xcsn vss outn ct2 ct2 sg13_lv_pmos w=6u  l=0.5u ng=4 as=1.74p ad=1.74p ps=15u   pd=15u
 xcrn cmo vcm  ct2 ct2 sg13_lv_pmos w=6u  l=0.5u ng=4 as=1.74p ad=1.74p ps=15u   pd=15u
-xcd  cmo cmo  vss vss sg13_lv_nmos w=40u l=2u   ng=8 as=11.6p ad=11.6p ps=84.6u pd=84.6u
+xcd  cmo cmo  vss vss sg13_lv_nmos w=20u l=1u   ng=4 as=5.8p  ad=5.8p  ps=42.3u pd=42.3u
 
 .ends ota_fcb
