@@ -8,7 +8,7 @@ CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS      ?= $(shell nproc)
 AC_TT     := build/signoff/denflf.sim.ac/spec/ac/tt
 
-.PHONY: all response test pytest signoff cosim clean
+.PHONY: all response test pytest signoff cosim crossings clean
 
 all: response
 
@@ -35,6 +35,15 @@ signoff: cosim
 	    echo "== signoff run $$config"; \
 	    signoff run $$config -j $(JOBS) || exit 1; \
 	done
+
+# ------------------------------------------------------------------------------
+# Records too long for CI
+# ------------------------------------------------------------------------------
+
+# block benches at ff 125 C 1.08 V, ss with bcs passives and ff with wcs
+# passives, written to doc/crossings.rst
+crossings: cosim
+	python3 design/crossings.py
 
 # ------------------------------------------------------------------------------
 # Verilated counter for d_cosim
