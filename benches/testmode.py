@@ -9,14 +9,20 @@ import measure
 
 T_EDGE = 6e-6
 T_STOP = 80e-6
+T_CLOCK = 62.5e-9
+T_CLOCK_START = 0.5e-6
+T_CLOCK_EDGE = 300e-12
 BITS = 16
 ORDERS = ("en_first", "test_first")
 
+# The counter's outputs follow clk_ref by 200 ps, a flip-flop's clock-to-output
+# time. With a delay shorter than the analog step after a clock edge, d_cosim
+# cuts that step back to each output change.
 COUNTER = """\
 .model to_logic  adc_bridge in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay=10p fall_delay=10p
 .model to_supply dac_bridge out_low=0 out_high={{vdd}} out_undef={{0.5*vdd}} t_rise=100p t_fall=100p
 .model to_unit   dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=100p t_fall=100p
-.model counter   d_cosim simulation="{root}/build/cosim/test_counter_cosim.so" delay=10p
+.model counter   d_cosim simulation="{root}/build/cosim/test_counter_cosim.so" delay=200p
 acapture [slice test en clk_ref] [slice_d test_d en_d clk_d] to_logic
 acounter [slice_d test_d en_d clk_d] [osc_d done_d {count_d}] counter
 aosc [osc_d] [osc_logic] to_supply
@@ -34,6 +40,19 @@ def counter_lines():
     return COUNTER.format(root=bench.ROOT, count_d=count_d, count_v=count_v, weights=weights)
 
 
+def clock():
+    """clk_ref source, every edge of the run as a PWL point."""
+    points = ["0 0"]
+    cycles = int((T_STOP - T_CLOCK_START) / T_CLOCK) + 1
+    for cycle in range(cycles):
+        rise = T_CLOCK_START + cycle * T_CLOCK
+        fall = rise + T_CLOCK / 2
+        for time, level in ((rise, "0"), (rise + T_CLOCK_EDGE, "{vdd}"), (fall, "{vdd}"), (fall + T_CLOCK_EDGE, "0")):
+            points.append(f"{time * 1e9:.4f}n {level}")
+    rows = [" ".join(points[start:start + 8]) for start in range(0, len(points), 8)]
+    return "vck ckp 0 pwl(\n" + "\n".join(f"+ {row}" for row in rows) + " )"
+
+
 def pins(code, order):
     """en and test pins; order says which of the two rises at 6 us."""
     first, second = ("en", "test") if order == "en_first" else ("test", "en")
@@ -45,7 +64,11 @@ def pins(code, order):
         f"v{second} {second}p 0 pulse(0 {{vdd}} {T_EDGE} 2n 2n 1 2)",
         "ren enp en 1k",
         "rtest testp test 1k",
-        "vck ckp 0 pulse(0 {vdd} 0.5u 1n 1n 30.25n 62.5n)",
+        # The clock is written as PWL points, not as a pulse source. With a
+        # pulse source every 80 us run stopped with 'timestep too small' at the
+        # start of a rising edge once the slicer was clocked. Edges of 300 ps
+        # take fewer steps than 1 ns ones.
+        clock(),
         "rck ckp clk_ref 50",
     ]
     for bit, level in enumerate(bench.code_bits(code)):
@@ -61,8 +84,11 @@ def oscillation(context, code, order, fc):
     data = context.folder / f"osc_{order}.txt"
     control = "\n".join([
         "save xdut.v1p xdut.v1n xdut.v2p xdut.v2n xdut.v3p xdut.v3n count_v done_v osc_en",
-        # loose tolerance and 10 ns steps: the run is held to the bench's time
-        "option reltol=1e-3",
+        # Any XSPICE device makes ngspice cut trtol from 7 to 1 for the whole
+        # circuit, which costs about 60% more time points. The bridges and
+        # d_cosim integrate nothing, so the default trtol is set back.
+        "set xtrtol=7",
+        "option reltol=1e-3 klu",
         f"tran 5n {T_STOP} 0 10n",
         f"wrdata {data} v(xdut.v1p)-v(xdut.v1n) v(xdut.v2p)-v(xdut.v2n) v(xdut.v3p)-v(xdut.v3n) "
         "v(count_v) v(done_v) v(osc_en)",
