@@ -74,7 +74,7 @@ def pins(code, order):
     for bit, level in enumerate(bench.code_bits(code)):
         lines += [f"vt{bit} t{bit}p 0 {{vdd*{level}}}", f"rt{bit} t{bit}p trim{bit} 1k"]
     lines += [
-        "vsp sp 0 0.45", "vsn sn 0 0.45", "rsp sp inp 1k", "rsn sn inn 1k", "cload outp outn 2p",
+        "vsp sp 0 0.40", "vsn sn 0 0.40", "rsp sp inp 1k", "rsn sn inn 1k", "cload outp outn 2p",
         "xdut inp inn outp outn en osc_en clk_ref slice trim0 trim1 trim2 trim3 trim4 vdd 0 denflf",
     ]
     return "\n".join(lines) + "\n" + counter_lines()
