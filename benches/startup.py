@@ -67,10 +67,14 @@ def startup():
     control = "\n".join([
         "save vsup vdd en vprobe#branch vsup#branch",
         f"tran 10n {T_STOP} 0 20n",
-        f"wrdata {data} -i(vprobe) v(vdd) v(en) -i(vsup)",
+        f"wrdata {data} i(vprobe) v(vdd) v(en) i(vsup)",
     ])
     bench.run(context, "startup", context.header, fixture(supply, enable), control)
     time, (current, vdd, en, supply_current) = measure.read_tran(data, vectors=4)
+
+    # ngspice reads "v(en) -i(vsup)" as one difference, so the signs are
+    # applied here
+    current, supply_current = -current, -supply_current
 
     vdd_set = float(vdd[-1])
     t_ramp = float(time[vdd >= 0.9 * vdd_set][0])
