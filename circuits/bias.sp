@@ -118,8 +118,8 @@ xrpc2  vdd   pcs   vss   rppd w=0.5u l=61.9u
 xpsp   spc   vbpc  pcs   vdd   sg13_lv_pmos w=15u  l=2u   ng=3 as=4.35p ad=4.35p ps=31.74u pd=31.74u  $ three xpcd fingers
 xpsn   spc   vbn   vss   vss   sg13_lv_nmos w=10u  l=2u   ng=2 as=2.9p  ad=2.9p  ps=21.16u pd=21.16u  $ two xpcn fingers
 xpcf   vss   spc   vbpc  vdd   sg13_lv_pmos w=10u  l=0.5u ng=2 as=2.9p  ad=2.9p  ps=21.16u pd=21.16u  $ follower, fast down to about 0.5 V
-xpcip  pcg   spc   vdd   vdd   sg13_lv_pmos w=1u   l=0.13u     as=0.34p ad=0.34p ps=2.68u  pd=2.68u   $ minimum inverter
-xpcin  pcg   spc   vss   vss   sg13_lv_nmos w=0.5u l=0.13u     as=0.17p ad=0.17p ps=1.68u  pd=1.68u
+xpcip  pcg   spc   vdd   vdd   sg13_lv_pmos w=0.5u l=1u        as=0.17p ad=0.17p ps=1.68u  pd=1.68u   $ weak, so it switches only once spc is near vss
+xpcin  pcg   spc   vss   vss   sg13_lv_nmos w=2u   l=0.13u     as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 xpcg   vbpc  pcg   vss   vss   sg13_lv_nmos w=1u   l=1u        as=0.34p ad=0.34p ps=2.68u  pd=2.68u   $ about 100 uA for the last 0.1 V, which the follower cannot reach at ss_cold
 xpcx   spc   enbuf vdd   vdd   sg13_lv_pmos w=1u   l=0.13u     as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 
@@ -139,6 +139,15 @@ xpux   spu   enb   vss   vss   sg13_lv_nmos w=1u   l=0.13u     as=0.34p ad=0.34p
 xncp   vbnc  vbp   vdd   vdd   sg13_lv_pmos w=20u  l=1u   ng=4 as=5.8p  ad=5.8p  ps=42.3u  pd=42.3u
 xncd   vbnc  vbnc  ncx   vss   sg13_lv_nmos w=15u  l=1u   ng=3 as=4.35p ad=4.35p ps=31.7u  pd=31.7u   $ plain cascodes' density
 xncb   ncx   vbnc  vss   vss   sg13_lv_nmos w=2u   l=2u        as=0.58p ad=0.58p ps=4.58u  pd=4.58u
+
+* The plain cascodes' gates hang on vbnc, and the vbn diode's cascode with
+* them: I_u alone lifts the line in 3 us, and meanwhile vbn rises 30 mV too
+* high. xbcf drives vbnc while a copy of xncb carries less than three tail
+* fingers, and lets go at 75%.
+xbcp   sbc   vbp   vdd   vdd   sg13_lv_pmos w=15u  l=1u   ng=3 as=4.35p ad=4.35p ps=31.74u pd=31.74u  $ three vbp fingers
+xbcn   sbc   vbnc  vss   vss   sg13_lv_nmos w=2u   l=2u        as=0.58p ad=0.58p ps=4.58u  pd=4.58u   $ copy of xncb
+xbcf   vdd   sbc   vbnc  vss   sg13_lv_nmos w=1u   l=0.5u      as=0.34p ad=0.34p ps=2.68u  pd=2.68u   $ follower
+xbcx   sbc   enb   vss   vss   sg13_lv_nmos w=1u   l=0.13u     as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 
 * vref, the boosters' folding-node target: a wide follower in weak inversion
 * one VTH below vbn, so vref is the sinks' overdrive plus about 50 mV, and it
