@@ -67,13 +67,4 @@ xgln lpn vss cap_cmim w=25.8u l=25.8u
 xkp kickp bpp cap_cmim w=20u l=20u
 xkn kickn bpn cap_cmim w=20u l=20u
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-* about 200 um of Metal2 and Metal3 on each resonator node, 0.1 fF/um
-cwbp bpp vss 20f
-cwbn bpn vss 20f
-cwlp lpp vss 20f
-cwln lpn vss 20f
-
 .ends biquad

@@ -19,28 +19,95 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 # ------------------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------------------
-# Rows from the bottom up, each (kind, centre, left). The left items run
-# outward from the axis, and the right side mirrors them with the last p or n
-# of each device name swapped. Sizes come from circuits/*.sp.
+# Rows from the bottom up, each (kind, centre, sides). Centre items sit
+# astride the axis; side items run outward from it, mirrored on the right
+# with the last p or n of the device name swapped, or given as [left, right].
+# Sizes come from circuits/*.sp.
 #   'xtp:48'               48 fingers of xtp (all that are left if no count)
+#   'xrt1/2'               a resistor drawn as two halves in series
 #   ('tails', a, b)        a and b in one diffusion, ABBA in 2-finger units
-#   ('pair', a, b)         half of a left and half of b right, one well each
-#   ('chain', r1, r2, ..)  series resistors side by side, dummies at the ends
-# A string between rows names the nets whose trunks the channel there holds.
+#   ('quad', a, b)         half of a left and half of b right, one well each
+#   ('pair', a, b)         all of a left and all of b right
+#   ('chain', r1, r2, ..)  resistors in series side by side, dummies at the ends
+#   ('series', r1, r2, ..) the same without dummies
+# Kinds: 'n' and 'p' rows get taps, 'r' holds resistors and capacitors, and
+# the capacitors of 'down' and 'up' rows are reached from that side only.
+# A string names the nets whose trunks run in the channel there.
 
-OTA_INT = [
-    ('n', ['xcore.xcd'], ['xcore.xb5p', 'xcore.xb6p', 'xcore.xb3p', 'xcore.xb4p', 'xcore.xncp']),
-    ('n', [], ['xcore.xscp', 'xcore.xsfp:54']),
-    ('n', [], ['xcore.xsfp:54']),
-    ('r', [('chain', *[f'xrs.xs{k}' for k in range(1, 17)])], []),
-    ('p', [('pair', 'xcore.xin', 'xcore.xip')], ['xcore.xb1p', 'xcore.xb2p', 'xcore.xcsp', 'xcore.xcrp']),
-    ('p', [('pair', 'xcore.xip', 'xcore.xin')], ['xcore.xctp', 'xcore.xbtp', 'xcore.xopp:48']),
-    ('p', [('tails', 'xcore.xtp', 'xcore.xtn')], ['xcore.xocp:48']),
-    ('p', [], ['xcore.xopp:48', 'xcore.xocp:48']),
+
+def ota_int(name):
+    core, degeneration = f'{name}.xcore.', f'{name}.xrs.'
+    return [
+        ('n', [], [core + 'xsfp:54', core + 'xscp']),
+        ('n', [core + 'xcd'], [core + 'xsfp:54', core + 'xncp', core + 'xb3p', core + 'xb4p', core + 'xb5p',
+                                core + 'xb6p']),
+        ('r', [('chain', *[f'{degeneration}xs{k}' for k in range(1, 17)])], []),
+        ('p', [('quad', core + 'xin', core + 'xip')], [core + 'xocp:48', core + 'xb1p', core + 'xb2p', core + 'xcsp',
+                                                       core + 'xcrp']),
+        ('p', [('quad', core + 'xip', core + 'xin')], [core + 'xopp', core + 'xbtp', core + 'xctp']),
+        ('p', [('tails', core + 'xtp', core + 'xtn')], [core + 'xocp:48']),
+    ]
+
+
+def ota_gm_gates(core):
+    """Enable gating: no mirror twins, so left and right are named."""
+    return [[core + 'xinvp', core + 'xpassp'], [core + 'xpullp', None]], \
+           [[core + 'xinvn', core + 'xpassn'], [core + 'xpulln', None]]
+
+
+def resistors(name, count):
+    return [f'{name}{k}' for k in range(1, count + 1)]
+
+
+BIQUAD = [
+    ('r', [], [['xt.xlevel.xcbp', 'xt.xcf'], ['xt.xlevel.xca', 'xt.xlevel.xcr'], 'xkp', 'xt.xlevel.xcgp',
+               [('series', *resistors('xt.xlevel.xrd', 20)), ('series', 'xt.xlevel.xrb0', 'xt.xlevel.xrb1',
+                                                               'xt.xlevel.xrb2/2', 'xt.xlevel.xrb3/2',
+                                                               'xt.xlevel.xrb4/2')],
+               [('series', *[f'xt.xlevel.xrt{k}/2' for k in range(1, 6)]), ('series', 'xt.xrf1', 'xt.xrf2')],
+               [('series', *resistors('xt.xlevel.xra', 4)), ('series', 'xt.xlevel.xrr1', 'xt.xlevel.xrr2')],
+               ['xt.xlevel.xrbp', 'xt.xlevel.xrm']]),
+    ('n', ['xt.xlevel.xpr.xcore.xcd'], ['xt.xlevel.xpr.xcore.xsfp', 'xt.xlevel.xpr.xcore.xscp']),
+    ('n', ['xt.xlevel.xnld'], ['xt.xlevel.xpr.xcore.xncp', ['xt.xlevel.xea', 'xt.xlevel.xeb'], ['xt.xlevel.xma1', 'xt.xlevel.xmb1'],
+                               ['xt.xlevel.xma2', 'xt.xlevel.xmb2'], ['xt.xlevel.xrsw', 'xt.xclamp'],
+                               ['xt.xinvn', 'xt.xlevel.xinvn'],
+                               *ota_gm_gates('xt.xlevel.xpr.xcore.')[1]]),
+    ('r', [('chain', *resistors('xt.xlevel.xpr.xrs.xs', 32))],
+     [[('chain', *resistors('xt.xlevel.xpa.xrs.xs', 32)), ('chain', *resistors('xd.xrs.xs', 32))]]),
+    ('p', [('tails', 'xt.xlevel.xpr.xcore.xtp', 'xt.xlevel.xpr.xcore.xtn')],
+     ['xt.xlevel.xpr.xcore.xocp', 'xt.xlevel.xpr.xcore.xctp', 'xt.xlevel.xpr.xcore.xcsp',
+      'xt.xlevel.xpr.xcore.xcrp']),
+    ('p', [('pair', 'xt.xlevel.xpr.xcore.xip', 'xt.xlevel.xpr.xcore.xin')],
+     ['xt.xlevel.xpr.xcore.xopp', ['xt.xlevel.xnlp', 'xt.xlevel.xfq'], ['xt.xlevel.xfdt', 'xt.xlevel.xfrt'],
+      ['xt.xlevel.xfct', 'xt.xlevel.xfqt'], ['xt.xlevel.xcbd', 'xt.xlevel.xcbm'], ['xt.xdiode', 'xt.xtail'],
+      ['xt.xlevel.xinvp', 'xt.xlevel.xpassp'], ['xt.xlevel.xpullp', 'xt.xinvp'], ['xt.xpullt', None],
+      *ota_gm_gates('xt.xlevel.xpr.xcore.')[0]]),
+    ('p', [('pair', 'xt.xqp', 'xt.xqn')],
+     ['xt.xlevel.xfdp', 'xt.xlevel.xfrp', ['xt.xlevel.xfc', None]]),
+    ('n', ['xt.xlevel.xpa.xcore.xcd'], ['xt.xlevel.xpa.xcore.xsfp', 'xt.xlevel.xpa.xcore.xscp',
+                                        'xt.xlevel.xpa.xcore.xncp', *ota_gm_gates('xt.xlevel.xpa.xcore.')[1],
+                                        'xd.xcore.xsfp', 'xd.xcore.xscp', 'xd.xcore.xncp',
+                                        *ota_gm_gates('xd.xcore.')[1], ['xd.xcore.xcd', None]]),
+    ('p', [('tails', 'xt.xlevel.xpa.xcore.xtp', 'xt.xlevel.xpa.xcore.xtn')],
+     [('pair', 'xt.xlevel.xpa.xcore.xip', 'xt.xlevel.xpa.xcore.xin'), 'xt.xlevel.xpa.xcore.xopp',
+      'xt.xlevel.xpa.xcore.xocp', 'xt.xlevel.xpa.xcore.xctp', 'xt.xlevel.xpa.xcore.xcsp',
+      'xt.xlevel.xpa.xcore.xcrp', *ota_gm_gates('xt.xlevel.xpa.xcore.')[0]]),
+    ('p', [('pair', 'xd.xcore.xip', 'xd.xcore.xin')],
+     ['xd.xcore.xtp', 'xd.xcore.xopp', 'xd.xcore.xocp', 'xd.xcore.xctp', 'xd.xcore.xcsp', 'xd.xcore.xcrp',
+      *ota_gm_gates('xd.xcore.')[0]]),
+    'vbp vbpc vbn vbnc vref vcm',
+    *ota_int('xib'),
+    *ota_int('xia'),
+    ('up', [], [['xcl5', 'xcl1'], ['xcl2', 'xcl6'], ['xcl7', 'xcl3'], ['xcl4', 'xcl8'], 'xglp']),
+    'bpp bpn lpp lpn',
+    ('down', [], [['xcb5', 'xcb1'], ['xcb2', 'xcb6'], ['xcb7', 'xcb3'], ['xcb4', 'xcb8'], 'xgbp']),
 ]
 
 FLOORPLANS = {
-    'ota_int': OTA_INT,
+    'ota_int': [(kind, [spec.partition('.')[2] if isinstance(spec, str) else
+                        (spec[0], *[name.partition('.')[2] for name in spec[1:]]) for spec in centre],
+                 [spec.partition('.')[2] for spec in sides]) for kind, centre, sides in ota_int('x')],
+    'biquad': BIQUAD,
 }
 
 # ------------------------------------------------------------------------------
@@ -184,7 +251,7 @@ class Pin:
 
     def __init__(self, net, layer, x0, x1, y, margin=150):
         self.net, self.layer, self.x0, self.x1, self.y = net, layer, x0, x1, y
-        self.margin = {'Metal5': 600, 'TopMetal1': 0}.get(layer, margin)
+        self.margin = {'Metal5': 150, 'TopMetal1': 0}.get(layer, margin)
         self.twin = None
 
     def slots(self):
@@ -202,7 +269,7 @@ class Strip:
         self.nets = nets or list(dict.fromkeys(stripes))
         self.pitch = length + 380
         self.active = len(gates) * self.pitch + 300
-        self.span = max(self.active, 3 * SLOT + 300)
+        self.span = max(self.active, 5 * SLOT + 300)
         self.bottom = -(500 + STRAP * (len(self.nets) - 1) + 300)
         self.top = width + GATE + 320
 
@@ -259,7 +326,7 @@ class Tap:
 
 class Resistor:
     """An rppd bar; ends are the nets at its bottom and top head."""
-    kind, well = 'r', None
+    well = None
 
     def __init__(self, width, length, ends, dummy=False):
         self.width, self.length, self.ends, self.dummy = width, length, list(ends), dummy
@@ -278,8 +345,6 @@ class Resistor:
             return []
         drawing.place('rppd', bx, y, w=um(self.width), l=um(self.length))
         heads = [(bx + 20, bx + self.width - 20, y - 280), (bx + 20, bx + self.width - 20, y + self.length + 280)]
-        if self.dummy:
-            return []
         pins = []
         for end, (x0, x1, hy) in enumerate(heads):
             bridge = self.bridges.get(end, '')
@@ -297,25 +362,71 @@ class Resistor:
         return pins
 
 
-class Capacitor:
-    """A cap_cmim, reached below on its Metal5 plate and above on TopMetal1."""
-    kind, well = 'c', None
+class Chain:
+    """Resistors side by side, each sharing a head with the next at alternate ends."""
+    well = None
 
-    def __init__(self, width, length, top, bottom):
-        self.width, self.length, self.nets = width, length, (top, bottom)
-        self.span = width + 1200
-        self.bottom, self.top = -1700, length + 2500
+    def __init__(self, items):
+        self.items = items
+        self.span = sum(item.span for item in items)
+        self.bottom = min(item.bottom for item in items)
+        self.top = max(item.top for item in items)
 
     def mirrored(self):
         return self
 
     def draw(self, drawing, x, y):
-        cx = x + 600
-        drawing.place('cmim', cx, y, w=um(self.width), l=um(self.length))
-        drawing.box('Metal5', cx - 600, y - 1600, cx + self.width + 600, y - 600)
-        drawing.box('TopMetal1', cx + 550, y + self.length - 1000, cx + self.width - 550, y + self.length + 2300)
-        return [Pin(self.nets[1], 'Metal5', cx, cx + self.width, y - 1100),
-                Pin(self.nets[0], 'TopMetal1', cx + 1180, cx + self.width - 1180, y + self.length + 1600)]
+        pins = []
+        for item in self.items:
+            pins += item.draw(drawing, x, y)
+            x += item.span
+        return pins
+
+
+class Capacitor:
+    """A cap_cmim reached on its Metal5 plate and on TopMetal1: below and above
+    it, or both from one side ('down', 'up'), the plate's tab on the left."""
+    well = None
+
+    def __init__(self, width, length, top, bottom, face='both', flip=False):
+        self.width, self.length, self.nets = width, length, (top, bottom)
+        self.face, self.flip = face, flip
+        self.span = width + 1200
+        self.bottom, self.top = (-2800, length + 600) if face == 'down' else (-1700, length + 2500)
+        if face == 'up':
+            self.bottom, self.top = -600, length + 2800
+
+    def mirrored(self):
+        return Capacitor(self.width, self.length, *self.nets, self.face, not self.flip)
+
+    def facing(self, face):
+        return Capacitor(self.width, self.length, *self.nets, face, self.flip)
+
+    def draw(self, drawing, x, y):
+        cx, width, length = x + 600, self.width, self.length
+        drawing.place('cmim', cx, y, w=um(width), l=um(length))
+        if self.face == 'both':
+            drawing.box('Metal5', cx - 600, y - 1600, cx + width + 600, y - 600)
+            drawing.box('TopMetal1', cx + 550, y + length - 1000, cx + width - 550, y + length + 2300)
+            return [Pin(self.nets[1], 'Metal5', cx, cx + width, y - 1100),
+                    Pin(self.nets[0], 'TopMetal1', cx + 1180, cx + width - 1180, y + length + 1600)]
+
+        def at(u, v):
+            """(u, v) from the plate's lower left corner, as drawn facing down."""
+            return (cx + width - u if self.flip else cx + u), (y + length - v if self.face == 'up' else y + v)
+
+        def box(layer, u0, v0, u1, v1):
+            drawing.box(layer, *at(u0, v0), *at(u1, v1))
+
+        half = width // 2
+        box('Metal5', -600, -2600, half - 800, -600)
+        box('TopMetal1', half + 800, -2600, width - 550, 1000)
+        pins = []
+        for net, layer, u0, u1 in ((self.nets[1], 'Metal5', -600, half - 800),
+                                   (self.nets[0], 'TopMetal1', half + 1430, width - 1180)):
+            (x0, pin_y), (x1, _) = at(u0, -1600), at(u1, -1600)
+            pins.append(Pin(net, layer, min(x0, x1), max(x0, x1), pin_y))
+        return pins
 
 
 # ------------------------------------------------------------------------------
@@ -334,8 +445,8 @@ def mirror_spec(spec):
 
 
 class Builder:
-    def __init__(self, devices, prefix=''):
-        self.devices, self.prefix = devices, prefix
+    def __init__(self, devices):
+        self.devices = devices
         self.used = {}
 
     def take(self, name, count=None):
@@ -362,21 +473,26 @@ class Builder:
             gates += [gate, gate]
         return Strip('p', width, grid(params['l']), stripes + [source], gates + [None], bulk)
 
-    def pair_half(self, name):
-        total = int(round(self.devices[name][2]['ng']))
-        kind, (drain, gate, source, bulk), params, width, count = self.take(name, total // 2)
-        stripes = [source] + [source if k % 2 == 0 else drain for k in range(count + 1)] + [source]
+    def half(self, name, count=None):
+        kind, (drain, gate, source, bulk), params, width, count = self.take(name, count)
+        stripes = [source if k % 2 == 0 else drain for k in range(count + 1)]
+        stripes = [source] + stripes + stripes[-1:]
         return Strip('p', width, grid(params['l']), stripes, [None] + [gate] * count + [None], bulk)
 
-    def resistor(self, name):
+    def resistors(self, name):
+        """A resistor, or with '/2' one in two halves in series."""
+        name, _, parts = name.partition('/')
         self.used[name] = 1
         _, (a, b, _), params = self.devices[name]
-        return Resistor(grid(params['w']), grid(params['l']), (a, b))
+        parts = int(parts or 1)
+        length = grid(params['l'] / parts)
+        nets = [a] + [f'{name}.{k}' for k in range(1, parts)] + [b]
+        return [Resistor(grid(params['w']), length, nets[k:k + 2]) for k in range(parts)]
 
-    def chain(self, names):
-        """Side by side, each sharing a head with the next at alternate ends."""
-        items = [self.resistor(name) for name in names]
-        outside = {net for name, (_, nets, _) in self.devices.items() if name not in names for net in nets}
+    def chain(self, names, dummies):
+        items = [item for name in names for item in self.resistors(name)]
+        plain = {name.partition('/')[0] for name in names}
+        outside = {net for name, (_, nets, _) in self.devices.items() if name not in plain for net in nets}
         for k, (left, right) in enumerate(zip(items, items[1:])):
             end = 1 if k % 2 == 0 else 0
             net = (set(left.ends) & set(right.ends)).pop()
@@ -386,71 +502,67 @@ class Builder:
             assert left.ends[end] == net == right.ends[end], names
             left.bridges[end] = 'right pin' if net in outside else 'right'
             right.bridges[end] = 'left'
-        ends = [Resistor(items[0].width, items[0].length, (None, None), dummy=True) for _ in range(2)]
-        return ends[:1] + items + ends[1:]
+        if dummies:
+            items = [Resistor(items[0].width, items[0].length, (None, None), dummy=True)] + items + \
+                    [Resistor(items[0].width, items[0].length, (None, None), dummy=True)]
+        return Chain(items)
 
     def capacitor(self, name):
         self.used[name] = 1
         _, (top, bottom), params = self.devices[name]
         return Capacitor(grid(params['w']), grid(params['l']), top, bottom)
 
-    def items(self, spec):
-        """One floorplan entry: a list of items, or a list of twin pairs for the centre."""
+    def item(self, spec):
+        """One floorplan entry: an item, or a (left, right) pair about the axis."""
+        if spec is None:
+            return None
+        if isinstance(spec, list):
+            return tuple(self.item(part) for part in spec)
         if isinstance(spec, tuple):
             kind, *names = spec
-            names = [self.prefix + name for name in names]
             if kind == 'tails':
-                return [self.tails(*names)]
+                return self.tails(*names)
+            if kind == 'quad':
+                return tuple(self.half(name, int(round(self.devices[name][2]['ng'])) // 2) for name in names)
             if kind == 'pair':
-                return [(self.pair_half(names[0]), self.pair_half(names[1]))]
-            if kind == 'chain':
-                chain = self.chain(names)
-                return list(zip(chain[:(len(chain) + 1) // 2], chain[::-1]))
+                return tuple(self.half(name) for name in names)
+            return self.chain(names, kind == 'chain')
         name, _, count = spec.partition(':')
-        name = self.prefix + name
-        kind = self.devices[name][0]
+        kind = self.devices[name.partition('/')[0]][0]
         if kind == 'rppd':
-            return [self.resistor(name)]
+            return self.chain([name], False)
         if kind == 'cap_cmim':
-            return [self.capacitor(name)]
-        return [self.mos(name, int(count) if count else None)]
+            return self.capacitor(name)
+        return self.mos(name, int(count) if count else None)
 
 
 # ------------------------------------------------------------------------------
 # Rows
 # ------------------------------------------------------------------------------
 class Row:
-    """Items about the axis x = 0. Centre entries are an item astride the axis
-    or a pair (left, right) around it; side items are placed in twin pairs."""
+    """Items about the axis x = 0: centre items astride it, centre pairs
+    around it, then side pairs outward. Pairs are twins for the wiring."""
 
-    def __init__(self, kind, centre, left, right):
+    def __init__(self, kind, centre, sides):
         self.kind = kind
         self.placed, self.twins = [], []
         half = 0
-        pairs = [entry for entry in centre if isinstance(entry, tuple)]
         for entry in centre:
             if not isinstance(entry, tuple):
-                self.placed.append((entry, -entry.span // 2))
-                half = max(half, entry.span // 2)
-        # twin pairs from the outside in: a well pair, or the halves of a chain
-        edge = WELL_GAP // 2 if kind == 'p' else 0
-        for a, b in reversed(pairs):
-            if a is b:
-                self.placed.append((a, -a.span // 2))
-                edge = a.span // 2
-                continue
-            self.twins.append((len(self.placed), len(self.placed) + 1))
-            self.placed += [(a, -edge - a.span), (b.mirrored(), edge)]
-            edge += a.span
-            half = max(half, edge)
-        edge, well = half + GAP, None
-        for a, b in zip(left, right):
-            if kind == 'p' and a.well != well:
+                x = -(entry.span // 2)
+                if isinstance(entry, (Chain, Capacitor)):
+                    x = x // SLOT * SLOT
+                self.placed.append((entry, x))
+                half = max(half, -x, entry.span + x)
+        for a, b in (entry for entry in centre if isinstance(entry, tuple)):
+            self.pair(a, b, WELL_GAP // 2 if kind == 'p' else GAP // 2)
+            half = max(half, WELL_GAP // 2 + a.span)
+        edge, wells = half + GAP, None
+        for a, b in sides:
+            if kind == 'p' and (a and a.well, b and b.well) != wells:
                 edge += WELL_GAP - GAP
-            well = a.well
-            self.twins.append((len(self.placed), len(self.placed) + 1))
-            self.placed += [(a, -edge - a.span), (b.mirrored(), edge)]
-            edge += a.span + GAP
+            wells = (a and a.well, b and b.well)
+            edge = self.pair(a, b, edge) + GAP
         self.bottom = min(item.bottom for item, _ in self.placed)
         self.top = max(item.top for item, _ in self.placed)
         self.x0 = min(x for _, x in self.placed)
@@ -458,6 +570,19 @@ class Row:
         if kind in 'np':
             self.tap = self.top + 500
             self.top = self.tap + TAP + 500
+
+    def pair(self, a, b, edge):
+        """a left and b right of the axis, edge away from it; returns the far edge."""
+        span = max(item.span for item in (a, b) if item)
+        if isinstance(a or b, (Chain, Capacitor)):
+            edge = -(-edge // SLOT) * SLOT
+        if a and b:
+            self.twins.append((len(self.placed), len(self.placed) + 1))
+        if a:
+            self.placed.append((a, -edge - a.span))
+        if b:
+            self.placed.append((b.mirrored(), edge))
+        return edge + span
 
     def wells(self):
         """(net, x0, x1) of each tap: one per well, or one across an NMOS row."""
@@ -490,21 +615,28 @@ class Row:
         return flat
 
 
-def build_rows(devices, plan, prefix=''):
-    builder = Builder(devices, prefix)
+def build_rows(devices, plan):
+    builder = Builder(devices)
     rows, forced = [], {}
     for entry in plan:
         if isinstance(entry, str):
             for net in entry.split():
                 forced[net] = len(rows)
             continue
-        kind, centre, left = entry
-        centre_items = [item for spec in centre for item in builder.items(spec)]
-        left_items = [item for spec in left for item in builder.items(spec)]
-        right_items = [item for spec in left for item in builder.items(mirror_spec(spec))]
-        rows.append(Row(kind, centre_items, left_items, right_items))
+        kind, centre, sides = entry
+        centre = [builder.item(spec) for spec in centre]
+        pairs = []
+        for spec in sides:
+            if isinstance(spec, list) or isinstance(spec, tuple) and spec[0] in ('quad', 'pair'):
+                pairs.append(builder.item(spec))
+            else:
+                pairs.append((builder.item(spec), builder.item(mirror_spec(spec))))
+        if kind in ('down', 'up'):
+            centre = [item.facing(kind) for item in centre]
+            pairs = [tuple(item.facing(kind) if item else None for item in pair) for pair in pairs]
+        rows.append(Row(kind, centre, pairs))
     missing = [name for name, (kind, _, params) in devices.items()
-               if name.startswith(prefix) and builder.used.get(name, 0) < int(round(params.get('ng', 1)))]
+               if builder.used.get(name, 0) < int(round(params.get('ng', 1)))]
     assert not missing, f'not placed: {missing}'
     return rows, forced
 
@@ -681,6 +813,10 @@ def assemble(name, devices, plan, ports):
             return trunk(side(index, moved), pin.net)
         return trunk(home[pin.net], pin.net)
 
+    if os.environ.get('LAYOUT_DEBUG'):
+        for index, row in enumerate(rows):
+            print(f'row {index:2d} {row.kind:4s} y {row.y / 1000:7.1f} x {row.x0 / 1000:7.1f} .. {row.x1 / 1000:6.1f}'
+                  f'  channel below {channels[index][0] / 1000:6.1f} + {tracks[index][1]} tracks')
     router = Router(drawing, target)
     router.connect(pins)
 
