@@ -7,8 +7,9 @@ COSIM_LIB := $(COSIM_DIR)/test_counter_cosim.so
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS      ?= $(shell nproc)
 AC_TT     := build/signoff/denflf.sim.ac/spec/ac/tt
+PYTHON_EXE ?= python3
 
-.PHONY: all response test pytest signoff cosim clean
+.PHONY: all response test pytest signoff cosim layout layout-picture clean
 
 all: response
 
@@ -30,11 +31,21 @@ test: pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
-signoff: cosim
+signoff: cosim layout
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config -j $(JOBS) || exit 1; \
 	done
+
+# ------------------------------------------------------------------------------
+# Layout of the biquad
+# ------------------------------------------------------------------------------
+
+layout:
+	$(PYTHON_EXE) layout/biquad.py
+
+layout-picture: layout
+	klayout -zz -r layout/snapshot.py -rd gds=build/gds/biquad.gds -rd png=doc/biquad_layout.png
 
 # ------------------------------------------------------------------------------
 # Verilated counter for d_cosim

@@ -35,13 +35,13 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 # A string names the nets whose trunks run in the channel there.
 
 
-def ota_int(name):
+def ota_int(name, extra):
     core, degeneration = f'{name}.xcore.', f'{name}.xrs.'
     return [
         ('n', [], [core + 'xsfp:54', core + 'xscp']),
         ('n', [core + 'xcd'], [core + 'xsfp:54', core + 'xncp', core + 'xb3p', core + 'xb4p', core + 'xb5p',
                                 core + 'xb6p']),
-        ('r', [('chain', *[f'{degeneration}xs{k}' for k in range(1, 17)])], []),
+        ('r', [('chain', *[f'{degeneration}xs{k}' for k in range(1, 17)])], extra),
         ('p', [('quad', core + 'xin', core + 'xip')], [core + 'xocp:48', core + 'xb1p', core + 'xb2p', core + 'xcsp',
                                                        core + 'xcrp']),
         ('p', [('quad', core + 'xip', core + 'xin')], [core + 'xopp', core + 'xbtp', core + 'xctp']),
@@ -49,55 +49,45 @@ def ota_int(name):
     ]
 
 
-def ota_gm_gates(core):
-    """Enable gating: no mirror twins, so left and right are named."""
+def series(name, first, last):
+    return ('series', *[f'{name}{k}' for k in range(first, last + 1)])
+
+
+def gates(core):
+    """Enable gating of an ota_gm: no mirror twins, so left and right are named."""
     return [[core + 'xinvp', core + 'xpassp'], [core + 'xpullp', None]], \
            [[core + 'xinvn', core + 'xpassn'], [core + 'xpulln', None]]
 
 
-def resistors(name, count):
-    return [f'{name}{k}' for k in range(1, count + 1)]
-
+LEVEL, PR, PA, GM = 'xt.xlevel.', 'xt.xlevel.xpr.xcore.', 'xt.xlevel.xpa.xcore.', 'xd.xcore.'
 
 BIQUAD = [
-    ('r', [], [['xt.xlevel.xcbp', 'xt.xcf'], ['xt.xlevel.xca', 'xt.xlevel.xcr'], 'xkp', 'xt.xlevel.xcgp',
-               [('series', *resistors('xt.xlevel.xrd', 20)), ('series', 'xt.xlevel.xrb0', 'xt.xlevel.xrb1',
-                                                               'xt.xlevel.xrb2/2', 'xt.xlevel.xrb3/2',
-                                                               'xt.xlevel.xrb4/2')],
-               [('series', *[f'xt.xlevel.xrt{k}/2' for k in range(1, 6)]), ('series', 'xt.xrf1', 'xt.xrf2')],
-               [('series', *resistors('xt.xlevel.xra', 4)), ('series', 'xt.xlevel.xrr1', 'xt.xlevel.xrr2')],
-               ['xt.xlevel.xrbp', 'xt.xlevel.xrm']]),
-    ('n', ['xt.xlevel.xpr.xcore.xcd'], ['xt.xlevel.xpr.xcore.xsfp', 'xt.xlevel.xpr.xcore.xscp']),
-    ('n', ['xt.xlevel.xnld'], ['xt.xlevel.xpr.xcore.xncp', ['xt.xlevel.xea', 'xt.xlevel.xeb'], ['xt.xlevel.xma1', 'xt.xlevel.xmb1'],
-                               ['xt.xlevel.xma2', 'xt.xlevel.xmb2'], ['xt.xlevel.xrsw', 'xt.xclamp'],
-                               ['xt.xinvn', 'xt.xlevel.xinvn'],
-                               *ota_gm_gates('xt.xlevel.xpr.xcore.')[1]]),
-    ('r', [('chain', *resistors('xt.xlevel.xpr.xrs.xs', 32))],
-     [[('chain', *resistors('xt.xlevel.xpa.xrs.xs', 32)), ('chain', *resistors('xd.xrs.xs', 32))]]),
-    ('p', [('tails', 'xt.xlevel.xpr.xcore.xtp', 'xt.xlevel.xpr.xcore.xtn')],
-     ['xt.xlevel.xpr.xcore.xocp', 'xt.xlevel.xpr.xcore.xctp', 'xt.xlevel.xpr.xcore.xcsp',
-      'xt.xlevel.xpr.xcore.xcrp']),
-    ('p', [('pair', 'xt.xlevel.xpr.xcore.xip', 'xt.xlevel.xpr.xcore.xin')],
-     ['xt.xlevel.xpr.xcore.xopp', ['xt.xlevel.xnlp', 'xt.xlevel.xfq'], ['xt.xlevel.xfdt', 'xt.xlevel.xfrt'],
-      ['xt.xlevel.xfct', 'xt.xlevel.xfqt'], ['xt.xlevel.xcbd', 'xt.xlevel.xcbm'], ['xt.xdiode', 'xt.xtail'],
-      ['xt.xlevel.xinvp', 'xt.xlevel.xpassp'], ['xt.xlevel.xpullp', 'xt.xinvp'], ['xt.xpullt', None],
-      *ota_gm_gates('xt.xlevel.xpr.xcore.')[0]]),
+    ('r', [], [[LEVEL + 'xcbp', 'xt.xcf'], [LEVEL + 'xca', LEVEL + 'xcr'], 'xkp', LEVEL + 'xcgp',
+               [series(LEVEL + 'xrd', 1, 20),
+                ('series', LEVEL + 'xrb0', LEVEL + 'xrb1', LEVEL + 'xrb2/2', LEVEL + 'xrb3/2', LEVEL + 'xrb4/2')],
+               [('series', *[f'{LEVEL}xrt{k}/2' for k in range(1, 6)]), series('xt.xrf', 1, 2)],
+               [series(LEVEL + 'xra', 1, 4), series(LEVEL + 'xrr', 1, 2)],
+               [LEVEL + 'xrbp', LEVEL + 'xrm']]),
+    ('n', [PR + 'xcd'], [PR + 'xsfp', PR + 'xscp', [LEVEL + 'xea', LEVEL + 'xeb'], [LEVEL + 'xnld', None]]),
+    ('n', [PA + 'xcd'], [PR + 'xncp', PA + 'xsfp', PA + 'xscp', PA + 'xncp', GM + 'xsfp', GM + 'xscp', GM + 'xncp',
+                         [GM + 'xcd', None], [LEVEL + 'xma1', LEVEL + 'xmb1'], [LEVEL + 'xma2', LEVEL + 'xmb2'],
+                         [LEVEL + 'xrsw', 'xt.xclamp'], ['xt.xinvn', LEVEL + 'xinvn'],
+                         *gates(PR)[1], *gates(PA)[1], *gates(GM)[1]]),
+    ('p', [('tails', PR + 'xtp', PR + 'xtn')],
+     [PR + 'xocp:24', PR + 'xopp:24', PR + 'xctp', PR + 'xcsp', PR + 'xcrp', PA + 'xopp', PA + 'xocp', PA + 'xctp',
+      PA + 'xcsp', PA + 'xcrp']),
+    ('p', [('pair', PR + 'xip', PR + 'xin')],
+     [PR + 'xocp:24', PR + 'xopp:24', [LEVEL + 'xnlp', 'xt.xtail'], [LEVEL + 'xfdt', LEVEL + 'xfrt'],
+      [LEVEL + 'xfct', LEVEL + 'xfqt'], [LEVEL + 'xcbd', LEVEL + 'xcbm'], ['xt.xdiode', 'xt.xpullt'],
+      [LEVEL + 'xinvp', LEVEL + 'xpassp'], [LEVEL + 'xpullp', 'xt.xinvp'], *gates(PR)[0], *gates(PA)[0],
+      [LEVEL + 'xfc', LEVEL + 'xfq']]),
     ('p', [('pair', 'xt.xqp', 'xt.xqn')],
-     ['xt.xlevel.xfdp', 'xt.xlevel.xfrp', ['xt.xlevel.xfc', None]]),
-    ('n', ['xt.xlevel.xpa.xcore.xcd'], ['xt.xlevel.xpa.xcore.xsfp', 'xt.xlevel.xpa.xcore.xscp',
-                                        'xt.xlevel.xpa.xcore.xncp', *ota_gm_gates('xt.xlevel.xpa.xcore.')[1],
-                                        'xd.xcore.xsfp', 'xd.xcore.xscp', 'xd.xcore.xncp',
-                                        *ota_gm_gates('xd.xcore.')[1], ['xd.xcore.xcd', None]]),
-    ('p', [('tails', 'xt.xlevel.xpa.xcore.xtp', 'xt.xlevel.xpa.xcore.xtn')],
-     [('pair', 'xt.xlevel.xpa.xcore.xip', 'xt.xlevel.xpa.xcore.xin'), 'xt.xlevel.xpa.xcore.xopp',
-      'xt.xlevel.xpa.xcore.xocp', 'xt.xlevel.xpa.xcore.xctp', 'xt.xlevel.xpa.xcore.xcsp',
-      'xt.xlevel.xpa.xcore.xcrp', *ota_gm_gates('xt.xlevel.xpa.xcore.')[0]]),
-    ('p', [('pair', 'xd.xcore.xip', 'xd.xcore.xin')],
-     ['xd.xcore.xtp', 'xd.xcore.xopp', 'xd.xcore.xocp', 'xd.xcore.xctp', 'xd.xcore.xcsp', 'xd.xcore.xcrp',
-      *ota_gm_gates('xd.xcore.')[0]]),
+     [GM + 'xtp', ('pair', GM + 'xip', GM + 'xin'), GM + 'xopp', GM + 'xocp', GM + 'xctp', GM + 'xcsp',
+      GM + 'xcrp', *gates(GM)[0], [('tails', PA + 'xtp', PA + 'xtn'), None], ('pair', PA + 'xip', PA + 'xin'),
+      LEVEL + 'xfdp', LEVEL + 'xfrp']),
     'vbp vbpc vbn vbnc vref vcm',
-    *ota_int('xib'),
-    *ota_int('xia'),
+    *ota_int('xib', [[series('xt.xlevel.xpr.xrs.xs', 1, 16), series('xt.xlevel.xpr.xrs.xs', 17, 32)]]),
+    *ota_int('xia', [[series('xt.xlevel.xpa.xrs.xs', 1, 32), series('xd.xrs.xs', 1, 32)]]),
     ('up', [], [['xcl5', 'xcl1'], ['xcl2', 'xcl6'], ['xcl7', 'xcl3'], ['xcl4', 'xcl8'], 'xglp']),
     'bpp bpn lpp lpn',
     ('down', [], [['xcb5', 'xcb1'], ['xcb2', 'xcb6'], ['xcb7', 'xcb3'], ['xcb4', 'xcb8'], 'xgbp']),
@@ -106,7 +96,7 @@ BIQUAD = [
 FLOORPLANS = {
     'ota_int': [(kind, [spec.partition('.')[2] if isinstance(spec, str) else
                         (spec[0], *[name.partition('.')[2] for name in spec[1:]]) for spec in centre],
-                 [spec.partition('.')[2] for spec in sides]) for kind, centre, sides in ota_int('x')],
+                 [spec.partition('.')[2] for spec in sides]) for kind, centre, sides in ota_int('x', [])],
     'biquad': BIQUAD,
 }
 
@@ -123,7 +113,7 @@ WELL_GAP  = 3000    # between wells on different nets
 STRAP     = 600     # pitch of the straps under a strip
 GATE      = 350     # poly bar above the active
 TAP       = 1000    # tap height
-CHANNEL   = 1800    # channel height besides its tracks
+CHANNEL   = 1200    # channel height besides its tracks
 SPINE     = 2000    # supply spine width
 
 LAYERS = {
@@ -569,7 +559,7 @@ class Row:
         self.x1 = max(x + item.span for item, x in self.placed)
         if kind in 'np':
             self.tap = self.top + 500
-            self.top = self.tap + TAP + 500
+            self.top = self.tap + TAP + 700
 
     def pair(self, a, b, edge):
         """a left and b right of the axis, edge away from it; returns the far edge."""
@@ -669,6 +659,7 @@ class Router:
         self.drawing, self.target = drawing, target
         self.busy = {}
         self.reach = {}        # (net, trunk y): [x0, x1]
+        self.alone = []        # nets of twin pins that could not be wired alike
 
     def fits(self, pin, slot):
         y = self.target(pin)
@@ -704,6 +695,7 @@ class Router:
                         break
                 else:
                     twin = twin if twin is not pin else None
+                    self.alone.append(pin.net)
                     self.single(pin)
                     if twin:
                         self.single(twin)
@@ -819,6 +811,8 @@ def assemble(name, devices, plan, ports):
                   f'  channel below {channels[index][0] / 1000:6.1f} + {tracks[index][1]} tracks')
     router = Router(drawing, target)
     router.connect(pins)
+    if os.environ.get('LAYOUT_DEBUG'):
+        print('wired unlike their twins:', ' '.join(sorted(set(router.alone))))
 
     # trunks, supply spines and port labels
     for channel, (assigned, _) in enumerate(tracks):
