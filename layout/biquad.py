@@ -32,20 +32,20 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 #   ('series', r1, r2, ..) the same without dummies
 # Kinds: 'n' and 'p' rows get taps, 'r' holds resistors and capacitors, and
 # the capacitors of 'down' and 'up' rows are reached from that side only.
-# A string names the nets whose trunks run in the channel there.
+# A string names the nets whose trunks run in the channel there, bottom up.
 
 
-def ota_int(name, extra):
-    core, degeneration = f'{name}.xcore.', f'{name}.xrs.'
+def ota_int(prefix, extra):
+    core, degeneration = prefix + 'xcore.', prefix + 'xrs.'
     return [
         ('n', [], [core + 'xsfp:54', core + 'xscp']),
-        ('n', [core + 'xcd'], [core + 'xsfp:54', core + 'xncp', core + 'xb3p', core + 'xb4p', core + 'xb5p',
+        ('n', [core + 'xcd'], [core + 'xsfp', core + 'xncp', core + 'xb3p', core + 'xb4p', core + 'xb5p',
                                 core + 'xb6p']),
         ('r', [('chain', *[f'{degeneration}xs{k}' for k in range(1, 17)])], extra),
         ('p', [('quad', core + 'xin', core + 'xip')], [core + 'xocp:48', core + 'xb1p', core + 'xb2p', core + 'xcsp',
                                                        core + 'xcrp']),
         ('p', [('quad', core + 'xip', core + 'xin')], [core + 'xopp', core + 'xbtp', core + 'xctp']),
-        ('p', [('tails', core + 'xtp', core + 'xtn')], [core + 'xocp:48']),
+        ('p', [('tails', core + 'xtp', core + 'xtn')], [core + 'xocp']),
     ]
 
 
@@ -77,7 +77,7 @@ BIQUAD = [
      [PR + 'xocp:24', PR + 'xopp:24', PR + 'xctp', PR + 'xcsp', PR + 'xcrp', PA + 'xopp', PA + 'xocp', PA + 'xctp',
       PA + 'xcsp', PA + 'xcrp']),
     ('p', [('pair', PR + 'xip', PR + 'xin')],
-     [PR + 'xocp:24', PR + 'xopp:24', [LEVEL + 'xnlp', 'xt.xtail'], [LEVEL + 'xfdt', LEVEL + 'xfrt'],
+     [PR + 'xocp', PR + 'xopp', [LEVEL + 'xnlp', 'xt.xtail'], [LEVEL + 'xfdt', LEVEL + 'xfrt'],
       [LEVEL + 'xfct', LEVEL + 'xfqt'], [LEVEL + 'xcbd', LEVEL + 'xcbm'], ['xt.xdiode', 'xt.xpullt'],
       [LEVEL + 'xinvp', LEVEL + 'xpassp'], [LEVEL + 'xpullp', 'xt.xinvp'], *gates(PR)[0], *gates(PA)[0],
       [LEVEL + 'xfc', LEVEL + 'xfq']]),
@@ -86,19 +86,14 @@ BIQUAD = [
       GM + 'xcrp', *gates(GM)[0], [('tails', PA + 'xtp', PA + 'xtn'), None], ('pair', PA + 'xip', PA + 'xin'),
       LEVEL + 'xfdp', LEVEL + 'xfrp']),
     'vbp vbpc vbn vbnc vref vcm',
-    *ota_int('xib', [[series('xt.xlevel.xpr.xrs.xs', 1, 16), series('xt.xlevel.xpr.xrs.xs', 17, 32)]]),
-    *ota_int('xia', [[series('xt.xlevel.xpa.xrs.xs', 1, 32), series('xd.xrs.xs', 1, 32)]]),
+    *ota_int('xib.', [[series('xt.xlevel.xpr.xrs.xs', 1, 16), series('xt.xlevel.xpr.xrs.xs', 17, 32)]]),
+    *ota_int('xia.', [[series('xt.xlevel.xpa.xrs.xs', 1, 32), series('xd.xrs.xs', 1, 32)]]),
     ('up', [], [['xcl5', 'xcl1'], ['xcl2', 'xcl6'], ['xcl7', 'xcl3'], ['xcl4', 'xcl8'], 'xglp']),
-    'bpp bpn lpp lpn',
+    'lpp vss bpp bpn vss lpn',
     ('down', [], [['xcb5', 'xcb1'], ['xcb2', 'xcb6'], ['xcb7', 'xcb3'], ['xcb4', 'xcb8'], 'xgbp']),
 ]
 
-FLOORPLANS = {
-    'ota_int': [(kind, [spec.partition('.')[2] if isinstance(spec, str) else
-                        (spec[0], *[name.partition('.')[2] for name in spec[1:]]) for spec in centre],
-                 [spec.partition('.')[2] for spec in sides]) for kind, centre, sides in ota_int('x', [])],
-    'biquad': BIQUAD,
-}
+FLOORPLANS = {'ota_int': ota_int('', []), 'biquad': BIQUAD}
 
 # ------------------------------------------------------------------------------
 # Pitches and clearances, nm
@@ -124,6 +119,7 @@ LAYERS = {
 TEXT = {'Metal3': (30, 25), 'Metal4': (50, 25)}
 PIN = {'Metal3': (30, 2), 'Metal4': (50, 2)}
 SUPPLIES = ('vdd', 'vss')
+QUIET = {'bpp': 'bp', 'bpn': 'bp', 'lpp': 'lp', 'lpn': 'lp'}
 
 # ------------------------------------------------------------------------------
 # Schematic
@@ -438,6 +434,7 @@ class Builder:
     def __init__(self, devices):
         self.devices = devices
         self.used = {}
+        self.log = []
 
     def take(self, name, count=None):
         kind, nets, params = self.devices[name]
@@ -446,6 +443,7 @@ class Builder:
         count = count or left
         assert 0 < count <= left, f'{name}: {count} of {left} fingers left'
         self.used[name] = self.used.get(name, 0) + count
+        self.log.append(f'{name}:{count}' if count < total else name)
         return kind, nets, params, grid(params['w']) // total, count
 
     def mos(self, name, count=None):
@@ -473,6 +471,7 @@ class Builder:
         """A resistor, or with '/2' one in two halves in series."""
         name, _, parts = name.partition('/')
         self.used[name] = 1
+        self.log.append(name)
         _, (a, b, _), params = self.devices[name]
         parts = int(parts or 1)
         length = grid(params['l'] / parts)
@@ -499,6 +498,7 @@ class Builder:
 
     def capacitor(self, name):
         self.used[name] = 1
+        self.log.append(name)
         _, (top, bottom), params = self.devices[name]
         return Capacitor(grid(params['w']), grid(params['l']), top, bottom)
 
@@ -513,7 +513,9 @@ class Builder:
             if kind == 'tails':
                 return self.tails(*names)
             if kind == 'quad':
-                return tuple(self.half(name, int(round(self.devices[name][2]['ng'])) // 2) for name in names)
+                # half of each device the first time, the rest the second
+                return tuple(self.half(name, None if name in self.used else int(self.devices[name][2]['ng']) // 2)
+                             for name in names)
             if kind == 'pair':
                 return tuple(self.half(name) for name in names)
             return self.chain(names, kind == 'chain')
@@ -548,11 +550,11 @@ class Row:
             self.pair(a, b, WELL_GAP // 2 if kind == 'p' else GAP // 2)
             half = max(half, WELL_GAP // 2 + a.span)
         edge, wells = half + GAP, None
-        for a, b in sides:
+        for a, b, alike in sides:
             if kind == 'p' and (a and a.well, b and b.well) != wells:
                 edge += WELL_GAP - GAP
             wells = (a and a.well, b and b.well)
-            edge = self.pair(a, b, edge) + GAP
+            edge = self.pair(a, b, edge, alike) + GAP
         self.bottom = min(item.bottom for item, _ in self.placed)
         self.top = max(item.top for item, _ in self.placed)
         self.x0 = min(x for _, x in self.placed)
@@ -561,12 +563,12 @@ class Row:
             self.tap = self.top + 500
             self.top = self.tap + TAP + 700
 
-    def pair(self, a, b, edge):
+    def pair(self, a, b, edge, alike=True):
         """a left and b right of the axis, edge away from it; returns the far edge."""
         span = max(item.span for item in (a, b) if item)
         if isinstance(a or b, (Chain, Capacitor)):
             edge = -(-edge // SLOT) * SLOT
-        if a and b:
+        if a and b and alike:
             self.twins.append((len(self.placed), len(self.placed) + 1))
         if a:
             self.placed.append((a, -edge - a.span))
@@ -607,24 +609,29 @@ class Row:
 
 def build_rows(devices, plan):
     builder = Builder(devices)
-    rows, forced = [], {}
+    rows, forced, logged = [], {}, 0
     for entry in plan:
         if isinstance(entry, str):
+            # a supply named twice gets two trunks, to shield the nets between
             for net in entry.split():
-                forced[net] = len(rows)
+                forced[net + '#2' if net in forced and forced[net] == len(rows) else net] = len(rows)
             continue
         kind, centre, sides = entry
         centre = [builder.item(spec) for spec in centre]
         pairs = []
         for spec in sides:
-            if isinstance(spec, list) or isinstance(spec, tuple) and spec[0] in ('quad', 'pair'):
-                pairs.append(builder.item(spec))
+            if isinstance(spec, list):
+                pairs.append((*builder.item(spec), False))
+            elif isinstance(spec, tuple) and spec[0] in ('quad', 'pair'):
+                pairs.append((*builder.item(spec), True))
             else:
-                pairs.append((builder.item(spec), builder.item(mirror_spec(spec))))
+                pairs.append((builder.item(spec), builder.item(mirror_spec(spec)), True))
         if kind in ('down', 'up'):
             centre = [item.facing(kind) for item in centre]
-            pairs = [tuple(item.facing(kind) if item else None for item in pair) for pair in pairs]
+            pairs = [(*[item.facing(kind) if item else None for item in pair[:2]], pair[2]) for pair in pairs]
         rows.append(Row(kind, centre, pairs))
+        rows[-1].devices = builder.log[logged:]
+        logged = len(builder.log)
     missing = [name for name, (kind, _, params) in devices.items()
                if builder.used.get(name, 0) < int(round(params.get('ng', 1)))]
     assert not missing, f'not placed: {missing}'
@@ -664,12 +671,19 @@ class Router:
     def fits(self, pin, slot):
         y = self.target(pin)
         y0, y1 = min(pin.y, y) - END, max(pin.y, y) + END
-        return slot in pin.slots() and all(y1 + 300 <= a or y0 - 300 >= b for a, b in self.busy.get(slot, []))
+        if slot not in pin.slots():
+            return False
+        if not all(y1 + 300 <= a or y0 - 300 >= b for a, b, _ in self.busy.get(slot, [])):
+            return False
+        # the BP and LP nodes keep a slot apart, as their coupling moves Q
+        group = QUIET.get(pin.net)
+        return not group or all(y1 <= a or y0 >= b or QUIET.get(net, group) == group
+                                for side in (slot - 1, slot + 1) for a, b, net in self.busy.get(side, []))
 
     def branch(self, pin, slot):
         x, y = slot_x(slot), self.target(pin)
         y0, y1 = min(pin.y, y) - END, max(pin.y, y) + END
-        self.busy.setdefault(slot, []).append((y0, y1))
+        self.busy.setdefault(slot, []).append((y0, y1, pin.net))
         stack(self.drawing, pin.layer, x, pin.y)
         self.drawing.box('Metal3', x - WIRE // 2, y0, x + WIRE // 2, y1)
         self.drawing.via('Via3', x, y)
@@ -712,10 +726,15 @@ class Router:
 # ------------------------------------------------------------------------------
 # Assembly
 # ------------------------------------------------------------------------------
-def pack(spans):
-    """Left-edge packing of (net, x0, x1) into tracks; returns ({net: track}, count)."""
+def pack(spans, order=()):
+    """Left-edge packing of (net, x0, x1) into tracks, the nets in order first
+    on a track each; returns ({net: track}, count)."""
     ends, result = [], {}
-    for net, x0, x1 in sorted(spans, key=lambda span: span[1]):
+    for net in order:
+        if any(span[0] == net.partition('#')[0] for span in spans):
+            result[net] = len(ends)
+            ends.append(math.inf)
+    for net, x0, x1 in sorted((span for span in spans if span[0] not in result), key=lambda span: span[1]):
         for k, end in enumerate(ends):
             if end + 800 <= x0:
                 ends[k], result[net] = x1, k
@@ -726,7 +745,7 @@ def pack(spans):
     return result, len(ends)
 
 
-def assemble(name, devices, plan, ports):
+def assemble(name, devices, plan, ports, verbose=False):
     rows, forced = build_rows(devices, plan)
     drawing = Drawing(name)
 
@@ -785,7 +804,8 @@ def assemble(name, devices, plan, ports):
                 hi = edge[1]
         reach[net] = (lo, hi)
         spans[home[net]].append((net, lo, hi))
-    tracks = [pack(channel) for channel in spans]
+    tracks = [pack(spans[channel], [net for net, index in forced.items() if index == channel])
+              for channel in range(len(channels))]
     channels = heights([count for _, count in tracks])
 
     def trunk(channel, net):
@@ -801,24 +821,24 @@ def assemble(name, devices, plan, ports):
     def target(pin):
         if pin.net in SUPPLIES:
             index = owner[id(pin)]
-            moved = Pin(pin.net, pin.layer, 0, 0, pin.y - rows[index].y)
-            return trunk(side(index, moved), pin.net)
+            channel = side(index, Pin(pin.net, pin.layer, 0, 0, pin.y - rows[index].y))
+            ys = [trunk(channel, key) for key in tracks[channel][0] if key.partition('#')[0] == pin.net]
+            return min(ys, key=lambda y: abs(y - pin.y))
         return trunk(home[pin.net], pin.net)
 
-    if os.environ.get('LAYOUT_DEBUG'):
-        for index, row in enumerate(rows):
-            print(f'row {index:2d} {row.kind:4s} y {row.y / 1000:7.1f} x {row.x0 / 1000:7.1f} .. {row.x1 / 1000:6.1f}'
-                  f'  channel below {channels[index][0] / 1000:6.1f} + {tracks[index][1]} tracks')
     router = Router(drawing, target)
     router.connect(pins)
-    if os.environ.get('LAYOUT_DEBUG'):
-        print('wired unlike their twins:', ' '.join(sorted(set(router.alone))))
+    if verbose:
+        for index, row in enumerate(rows):
+            print(f'row {index:2d} {row.kind:4s} at {row.y / 1000:6.1f} um, {(row.x1 - row.x0) / 1000:5.1f} um wide, '
+                  f'{tracks[index][1]:2d} tracks below: {" ".join(row.devices)}')
+        print('wired unlike their twins:', ' '.join(sorted(set(router.alone))) or 'none')
 
     # trunks, supply spines and port labels
     for channel, (assigned, _) in enumerate(tracks):
-        for net in assigned:
-            y = trunk(channel, net)
-            lo, hi = router.reach[(net, y)]
+        for key in assigned:
+            net, y = key.partition('#')[0], trunk(channel, key)
+            lo, hi = router.reach.get((net, y), (0, 0))
             if net in SUPPLIES:
                 lo, hi = spines[net][0] - SPINE // 2, spines[net][1] + SPINE // 2
                 for x in spines[net]:
@@ -840,11 +860,12 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument('--cell', default='biquad')
     parser.add_argument('--out')
+    parser.add_argument('--verbose', action='store_true', help='print each row with its devices')
     args = parser.parse_args()
     subckts = read_deck(ROOT / 'circuits' / f'{args.cell}.sp', {})
     ports = subckts[args.cell]['ports']
     devices = flatten(subckts, args.cell, ports, {})
-    drawing = assemble(args.cell, devices, FLOORPLANS[args.cell], ports)
+    drawing = assemble(args.cell, devices, FLOORPLANS[args.cell], ports, args.verbose)
     out = Path(args.out or ROOT / 'build/gds' / f'{args.cell}.gds')
     out.parent.mkdir(parents=True, exist_ok=True)
     drawing.layout.write(str(out))
