@@ -122,12 +122,21 @@ ERRORS = re.compile(r"(?im)^\s*(error\b.*|.*timestep too small.*|.*simulation\(s
                     r".*could not be simulated.*|.*unable to open.*|.*too (few|many) parameters.*)$")
 
 
+# Newton's method from ngspice's start values fails on the whole filter at
+# every corner, and the gmin and source stepping after it fail too; they cost
+# two minutes a deck and sometimes leave NaN behind, on which the transient
+# fallback then fails as well. The operating point is therefore found by a
+# transient alone: the supplies ramp in 2 us, as at power-up, and 25 us
+# cover the slowest start of the bias and servo (5 us) several times over.
+OP_BY_TRANSIENT = "optran 0 0 0 100n 25u 2u"
+
+
 def run(context, name, header, body, control, minutes=30, prelude=""):
     """Write and run one deck in the run folder; any ngspice error is fatal."""
     deck = context.folder / f"{name}.sp"
     log = context.folder / f"{name}.log"
     deck.write_text(f"* {name}\n{header}{prelude}.include \"{context.netlist}\"\n{body}"
-                    f".control\nset num_threads=1\n{control}\n.endc\n.end\n")
+                    f".control\nset num_threads=1\n{OP_BY_TRANSIENT}\n{control}\n.endc\n.end\n")
     try:
         done = subprocess.run(["ngspice", "-b", str(deck)], cwd=context.folder, capture_output=True,
                               text=True, timeout=minutes * 60)

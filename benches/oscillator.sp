@@ -59,7 +59,7 @@ set num_threads=1
 * Normal mode: f0 of biquad 1
 * ------------------------------------------------------------------------------
 save bpp bpn
-ac lin 801 1.8e6 2.2e6
+ac lin 1801 1.2e6 3.0e6
 let phase = ph(v(bpp)-v(bpn))
 meas ac f0_hz when phase=0 cross=1
 set f0 = "$&f0_hz"

@@ -35,6 +35,9 @@ xdut inp inn outp outn en osc_en clk_ref slice trim0 trim1 trim2 trim3 trim4 vdd
 
 .control
 set num_threads=1
+* the operating point by a transient alone, as in the command benches
+* (Newton's method and its stepping fail on the whole filter)
+optran 0 0 0 100n 25u 2u
 save i(vdd) vdd
 tran 20n 10u
 let pdd = -i(vdd)*v(vdd)*1000

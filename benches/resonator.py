@@ -37,11 +37,11 @@ def fixture(code):
     return "\n".join(lines) + "\n"
 
 
-def response(context, name, header, code, start, stop, per_decade):
+def response(context, name, header, code, sweep):
     data = context.folder / f"{name}.txt"
     control = "\n".join([
         "save bpp bpn inp inn",
-        f"ac dec {per_decade} {start} {stop}",
+        f"ac {sweep}",
         f"wrdata {data} v(bpp)-v(bpn) v(inp)-v(inn)",
     ])
     bench.run(context, name, header, fixture(code), control)
@@ -56,7 +56,9 @@ def trim_search(context):
 
     def f0_of(code):
         if code not in tried:
-            tried[code] = response(context, f"trim_code{code}", header, code, 1.0e6, 4.0e6, 300)[0]
+            # 100 points a decade: the parabola through the top three places
+            # the peak well inside the 1.5% code step
+            tried[code] = response(context, f"trim_code{code}", header, code, "dec 100 1.0e6 4.0e6")[0]
         return tried[code]
 
     low, high = 0, 2 ** bench.TRIM_BITS - 1
@@ -74,7 +76,11 @@ def resonator():
     code = bench.forced_code()
     if code is None:
         code = trim_search(context)
-    f0, q0 = response(context, "resonance", context.header, code, 1.0e6, 4.0e6, 2000)
+    # On the extracted biquad an AC point costs about a second, so the Q
+    # sweep is linear over +-20% of the target: 0.125% steps put about 50
+    # points inside the 6.4% bandwidth of Q0 = 15.7.
+    f0, q0 = response(context, "resonance", context.header, code,
+                      f"lin 321 {0.8 * bench.F_CENTRE:.6g} {1.2 * bench.F_CENTRE:.6g}")
     bench.report({"trim_code": code, "f0_mhz": f0 / 1e6, "q0": q0})
 
 

@@ -94,9 +94,10 @@ def startup():
         "bias_start_us": max(ramp_us, en_us),
         "bias_start_ramp_us": ramp_us,
         "bias_start_en_us": en_us,
-        "iu_designed_ua": 1e6 * designed,
-        "iu_ramp_ua": 1e6 * settled["ramp"],
-        "iu_en_ua": 1e6 * settled["en"],
+        # the probe's current flows out of its drain, so its size is printed
+        "iu_designed_ua": 1e6 * abs(designed),
+        "iu_ramp_ua": 1e6 * abs(settled["ramp"]),
+        "iu_en_ua": 1e6 * abs(settled["en"]),
         "idd_off_ua": 1e6 * float(abs(supply_current[off]).mean()),
     })
 

@@ -123,6 +123,8 @@ meas ac gm_m40_uav find gm at=2e6
 let gmr_drift_m40_pct = 100*(gmr_m40/$gmr27 - 1)
 let gm_drift_m40_pct = 100*(gm_m40_uav/$gm27 - 1)
 print gmr_drift_m40_pct gm_drift_m40_pct
+* a vector lives in its analysis' plot, so the figure is carried as a variable
+set gmdm40 = $&gm_drift_m40_pct
 
 option temp=125
 ac lin 3 1.9e6 2.1e6
@@ -135,7 +137,7 @@ let gm_drift_125_pct = 100*(gm_125_uav/$gm27 - 1)
 print gmr_drift_125_pct gm_drift_125_pct
 
 * largest f0 drift of the two ends
-let gm_drift_max_pct = abs(gm_drift_m40_pct)
+let gm_drift_max_pct = abs($gmdm40)
 if abs(gm_drift_125_pct) > gm_drift_max_pct
   let gm_drift_max_pct = abs(gm_drift_125_pct)
 end
