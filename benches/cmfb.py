@@ -50,24 +50,22 @@ FAMILIES = {
     "feedback": ["xgf2", "xgf3"],
     "summing": ["xgs1", "xgs2", "xgs3", "xg0"],
 }
-# The test damping (ota_osc) is a cross-coupled pair with no CMFB of its own,
-# so it adds no loop; its level detector's preamplifier is not on a
-# resonator node.
-OFF_IN_TEST = {"xgin", "xgf2", "xgf3", "xgc2"}
+# In test mode biquad 1 oscillates, so there is no operating point to take
+# the loop gains about, and the test damping has no CMFB of its own. On bp1
+# test mode leaves the integrator and the damping OTA as the node's only
+# loops (g_in, g_f2 and g_f3 are off), which is the "alone" case below: the
+# other loops on the node are held still by opening their breaks.
+ALONE = {"xb1.xia", "xb1.xd"}
 
 
 def node_of(instance):
     return next(node for node, drivers in NODES.items() if instance in drivers)
 
 
-def active(instance, mode):
-    return mode == "normal" or instance not in OFF_IN_TEST
-
-
-def case_control(instance, case, mode, data):
+def case_control(instance, case, data):
     """Break one loop; for the loop alone, hold the node's other loops still."""
     lines = []
-    others = [other for other in NODES[node_of(instance)] if other != instance and active(other, mode)]
+    others = [other for other in NODES[node_of(instance)] if other != instance]
     if case == "alone":
         lines += [f"alter @l.xdut.{other}.lbrk[inductance] = {OPEN_HENRY}" for other in others]
     here = f"xdut.{instance}"
@@ -99,29 +97,23 @@ def cmfb():
     context = bench.Context()
     code, _ = bench.trim_search(context)
     margins = {}
-    for mode in ("normal", "test"):
-        cases, control = [], []
-        for family, instances in FAMILIES.items():
-            for instance in instances:
-                if not active(instance, mode):
-                    continue
-                # a sole driver has no other loop on its node
-                kinds = ["combined"] + ["alone"] * (len(NODES[node_of(instance)]) > 1)
-                for case in kinds:
-                    name = f"{family}_{instance.replace('.', '_')}_{case}_{mode}"
-                    data = context.folder / name
-                    cases.append((family, name, data))
-                    control += case_control(instance, case, mode, data)
-        osc = "{vdd}" if mode == "test" else "0"
-        bench.run(context, f"cmfb_{mode}", context.header, bench.fixture(code, source="idle", osc=osc),
-                  "\n".join(control), prelude=probed_wrappers())
-        for family, name, data in cases:
-            freq, gain = loop_gain(data)
-            # a loop held below unity by the node's other loops has no crossing
-            if abs(gain).max() < 1:
-                print(f"note: {name} stays below unity gain ({20 * math.log10(abs(gain).max()):.1f} dB peak)")
-                continue
-            margins[name] = (family, measure.phase_margin_deg(freq, gain))
+    cases, control = [], []
+    for family, instances in FAMILIES.items():
+        for instance in instances:
+            for case in ["combined"] + ["alone"] * (instance in ALONE):
+                name = f"{family}_{instance.replace('.', '_')}_{case}"
+                data = context.folder / name
+                cases.append((family, name, data))
+                control += case_control(instance, case, data)
+    bench.run(context, "cmfb", context.header, bench.fixture(code, source="idle"), "\n".join(control),
+              minutes=120, prelude=probed_wrappers())
+    for family, name, data in cases:
+        freq, gain = loop_gain(data)
+        # a loop held below unity by the node's other loops has no crossing
+        if abs(gain).max() < 1:
+            print(f"note: {name} stays below unity gain ({20 * math.log10(abs(gain).max()):.1f} dB peak)")
+            continue
+        margins[name] = (family, measure.phase_margin_deg(freq, gain))
 
     values = {"trim_code": code}
     values |= {f"{name}_pm_deg": margin for name, (_, margin) in margins.items()}

@@ -131,12 +131,13 @@ ERRORS = re.compile(r"(?im)^\s*(error\b.*|.*timestep too small.*|.*simulation\(s
 OP_BY_TRANSIENT = "optran 0 0 0 100n 25u 2u"
 
 
-def run(context, name, header, body, control, minutes=30, prelude=""):
+def run(context, name, header, body, control, minutes=30, prelude="", op_by_transient=True, netlist=None):
     """Write and run one deck in the run folder; any ngspice error is fatal."""
     deck = context.folder / f"{name}.sp"
     log = context.folder / f"{name}.log"
-    deck.write_text(f"* {name}\n{header}{prelude}.include \"{context.netlist}\"\n{body}"
-                    f".control\nset num_threads=1\n{OP_BY_TRANSIENT}\n{control}\n.endc\n.end\n")
+    start = f"{OP_BY_TRANSIENT}\n" if op_by_transient else ""
+    deck.write_text(f"* {name}\n{header}{prelude}.include \"{netlist or context.netlist}\"\n{body}"
+                    f".control\nset num_threads=1\n{start}{control}\n.endc\n.end\n")
     try:
         done = subprocess.run(["ngspice", "-b", str(deck)], cwd=context.folder, capture_output=True,
                               text=True, timeout=minutes * 60)

@@ -148,7 +148,9 @@ def large_signal(context, code):
         "let iout = (vop#branch - von#branch)/2",
         f"wrdata {data} iout",
     ])
-    bench.run(context, "dc", context.header, fixture(code, DC_DRIVE), control)
+    # a DC sweep falls back to a fresh operating point wherever Newton's
+    # method stalls, and a transient one there would take minutes a point
+    bench.run(context, "dc", context.header, fixture(code, DC_DRIVE), control, op_by_transient=False)
     sweep, (current,) = measure.read_tran(data, vectors=1)
     ratio_100, _ = measure.describing_gain(sweep, current, 0.1, harmonics=True)
     _, hd3_80 = measure.describing_gain(sweep, current, 0.08, harmonics=True)

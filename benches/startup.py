@@ -50,8 +50,10 @@ def startup():
     context = bench.Context()
 
     # designed current: operating point of the enabled bias on a settled supply
+    # ngspice's own order of operating-point methods: the transient one alone
+    # stopped with "timestep too small" on this fixture at ff_cold
     text = bench.run(context, "design", context.header, fixture("{vdd}", "{vdd}"),
-                     "op\nprint -i(vprobe)")
+                     "op\nprint -i(vprobe)", op_by_transient=False)
     designed = None
     for line in text.splitlines():
         if line.strip().startswith("-i(vprobe)"):
@@ -69,7 +71,8 @@ def startup():
         f"tran 10n {T_STOP} 0 20n",
         f"wrdata {data} i(vprobe) v(vdd) v(en) i(vsup)",
     ])
-    bench.run(context, "startup", context.header, fixture(supply, enable), control)
+    # the supply starts at 0 V, so the operating point is trivial
+    bench.run(context, "startup", context.header, fixture(supply, enable), control, op_by_transient=False)
     time, (current, vdd, en, supply_current) = measure.read_tran(data, vectors=4)
 
     # ngspice reads "v(en) -i(vsup)" as one difference, so the signs are

@@ -136,3 +136,28 @@ where i is the break source's branch current; the right ratio is
 test in tests/test_measure.py) now pins the combination, which lives in the
 measurement library. Every CMFB figure of the first cut was computed with
 the wrong sign, so none of them is quoted any more.
+
+1.14 Operating point by a transient alone
+-----------------------------------------
+
+With the Gm-R servo and the start-up assists in place, Newton's method from
+ngspice's start values no longer converges on the whole filter, at any corner
+and even from a full nodeset of a converged solution; the matrix fills with
+NaN. Gmin and source stepping then fail too, after about two minutes a deck,
+and the transient fallback that follows starts from the NaN state and fails
+with "timestep too small" in some decks (ss_hot at code 24 and tt mismatch
+sample 3 in the last CI run). The whole-filter decks now skip the first three
+methods and find the operating point by a transient alone (ngspice's optran
+with a 2 us supply ramp and 25 us in all), which converged at every corner
+tried and costs about 55 s at tt. It ends within 0.3 mV of the exact
+operating point on the bias lines (op at tt, schematic).
+
+1.15 Common-mode loops in test mode
+-----------------------------------
+
+A transient operating point of the filter in test mode is a snapshot of the
+test oscillation, so an AC sweep about it says nothing about the loops. The
+CMFB bench therefore measures normal mode only. In test mode g_in, g_f2 and
+g_f3 are off, which leaves the integrator and the damping OTA as the only
+loops on bp1; the bench covers that case by opening the other loops' breaks
+on bp1 (the "alone" cases). The other nodes see the same loops in both modes.

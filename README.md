@@ -1,8 +1,8 @@
 # denflf_bandpass
 
-denflf_bandpass is a sixth-order elliptic gm-C bandpass filter IP on IHP SG13G2, the low-IF channel filter of a short-range receiver. It passes a 0.2 MHz channel centred at 1.9975 MHz and attenuates 0.6 MHz by at least 30 dB. Three identical two-integrator biquads (Q0 = 15.7) form a follow-the-leader feedback (FLF) filter. Every transconductor is a scaled copy of one degenerated PMOS-input folded-cascode unit, biased from a constant-gm core on rppd, so every Gm is a fixed multiple of 1/R and f0 follows 1/RC. A 5-bit code scales the common bias to trim f0 once at 27 C. In test mode the first biquad oscillates at f0, a StrongARM slicer samples it at 16 MHz and a counter reports the frequency as a 16-bit count. Only sg13_lv devices are used.
+denflf_bandpass is a sixth-order elliptic gm-C bandpass filter IP on IHP SG13G2, the low-IF channel filter of a short-range receiver. It passes a 0.2 MHz channel centred at 1.9975 MHz and attenuates 0.6 MHz by at least 30 dB. Three identical two-integrator biquads (Q0 = 15.7) form a follow-the-leader feedback (FLF) filter. Every transconductor is a scaled copy of one degenerated PMOS-input folded-cascode unit. A Gm-R servo sets the common bias current so that the unit's Gm equals N(code)/R_ref on rppd, so f0 follows 1/RC, and a 5-bit code trims f0 once at 27 C in exact geometric steps. VCM comes from a replica of the input pairs. In test mode the first biquad oscillates at f0 with its amplitude held by a level loop, a StrongARM slicer samples it at 16 MHz and a counter reports the frequency as a 16-bit count. Only sg13_lv devices are used.
 
-This release is a first cut on transistors (schematic). Nothing is drawn yet.
+This release is on transistors (schematic). The biquad is drawn and passes DRC and LVS; the other blocks are not drawn yet.
 
 ## 1 Block diagram
 
@@ -15,30 +15,44 @@ The signal flows from the mixer pins through g_in into biquad 1, and from each r
                               +-------------------- g_f3 <----------------------------------+
  V1, V2, V3 --> g_s1, g_s2, g_s3 --> outp/outn, load g_0 and 2 pF
  V1 --> slicer (clk_ref) --> test_counter --> count[15:0], done;  osc_en --> test switches
- bias (constant-gm core, trim[4:0], en) --> every transconductor and VCM
+ bias (constant-gm core, I_ref, en) --> servo (replica, code DAC, trim[4:0]) --> every transconductor, VCM
 ```
 
 ## 2 Results
 
-Every figure below comes from the schematic (transistors, no layout) at the typical corner (tt, 1.2 V, 27 C), from `signoff sim signoff/denflf.toml BENCH --corner tt` with the bench named in the first column. The benches that need a trimmed filter run their own trim search at 27 C and 1.2 V. The ac and thd figures at tt were taken before the 1 pF common-mode capacitors were added to the biquad, and the figures at the other corners (runs of `signoff sim ... --corner ss_hot,ss_cold,ff_cold --samples 0`) are quoted with their reasons in signoff/pending. At those corners the first cut misses most rows: ss_cold has no passband, and the centre frequency drifts by +6.5% and -6.0% after the 27 C trim.
+Every figure below comes from the schematic (transistors, no layout), except the biquad's Q0, which comes from the extracted layout. The figures were made by `signoff sim signoff/denflf.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold --samples 0` at the commit that added this table, with the bench named in the first column. The benches that need a trimmed filter run their own trim search at 27 C and 1.2 V with the corner's process and passives, then measure at the corner.
 
-| bench | figure | value at tt | limit |
-|---|---|---|---|
-| ac | trim code | 16 | |
-| ac | centre frequency error | -0.25 % | within 3 % |
-| ac | passband ripple | 0.59 dB | at most 1.0 dB |
-| ac | attenuation at 0.6 MHz | 46.0 dB | at least 30 dB |
-| ac | passband gain | -0.28 dB | within 1 dB |
-| ac | f0 spread of the three biquads | 0.045 % | |
-| thd | THD, 200 mVpp at 2.0 MHz | -55.7 dB | at most -32 dB |
-| thd | gain of the 2.0 MHz tone | -0.10 dB | within 2 dB |
-| power | supply power, code 16 | 3.18 mW | at most 7 mW |
-| startup | bias start (supply ramp, en edge) | 3.03 us | at most 5 us |
-| integrator | DC gain, code 16 | 45.7 dB | |
-| integrator | phase error at f0, codes 0, 16, 31 | -5.8, -1.6, +4.0 mrad | |
-| reset | unknown outputs after clear | 0 | 0 |
+The table below gives the whole filter's figures after trim. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C, wcs passives), ss_cold (1.08 V, -40 C, wcs) and ff_cold (1.32 V, -40 C, bcs).
 
-The rows that are not met yet, and every part that is not built yet, are listed with their reasons in signoff/pending, which CI prints.
+| bench | figure | tt | ss_hot | ss_cold | ff_cold | limit |
+|---|---|---|---|---|---|---|
+| ac | trim code | 16 | 28 | 28 | 3 | |
+| ac | centre frequency error | -0.63 % | -1.80 % | -1.95 % | +0.50 % | within 3 % |
+| ac | passband ripple | 0.45 dB | 0.79 dB | 0.64 dB | 0.39 dB | at most 1.0 dB |
+| ac | attenuation at 0.6 MHz | 45.9 dB | 45.2 dB | 45.3 dB | 46.2 dB | at least 30 dB |
+| ac | passband gain | -0.37 dB | -1.32 dB | -0.94 dB | +0.05 dB | within 1 dB at tt |
+| ac | Q0 of biquads 2 and 3 | 15.82, 15.83 | 14.93, 14.88 | 15.14, 15.06 | 15.90, 15.91 | |
+| thd | THD, 2.0 MHz tone | -47.3 dB | -55.8 dB | -44.9 dB | -40.0 dB | at most -32 dB |
+| thd | gain of the 2.0 MHz tone | -1.47 dB | -1.80 dB | -1.96 dB | -2.46 dB | within 2 dB |
+| integrator | DC gain | 63.3 dB | 54.4 dB | 62.7 dB | 69.0 dB | at least 60 dB (own row) |
+| integrator | phase error at f0 | -5.31 mrad | -4.45 mrad | -4.50 mrad | -5.66 mrad | -6.25 to -3.25 mrad (own row) |
+| integrator | Gm at 100 mV over small-signal Gm | 0.971 | 0.990 | 0.970 | 0.916 | |
+
+The ripple row is also run on eight fixed-seed mismatch samples at tt (`signoff sim signoff/denflf.toml ac --corner tt`). Their passband ripple lies between 0.26 and 0.70 dB (limit 1.0 dB) and the spread of the three biquads' f0 between 0.12 and 0.46 %.
+
+The drawn biquad alone was judged on its extracted netlist (capacitance only) by `signoff sim signoff/denflf_biquad.toml resonator --corner tt,ss_hot,ss_cold,ff_cold`, at the code of a trim search on its schematic. The table below gives its figures.
+
+| figure | tt | ss_hot | ss_cold | ff_cold | limit |
+|---|---|---|---|---|---|
+| trim code | 16 | 28 | 28 | 2 | |
+| Q0, extracted | 15.99 | 15.09 | 15.29 | 16.08 | 14.44 to 16.49 |
+| f0, extracted | 1.967 MHz | 1.945 MHz | 1.942 MHz | 1.959 MHz | |
+
+The wiring lowers f0 by 1.5 to 2.0 % against the schematic at the same code, which a trim on the drawn filter takes up.
+
+The supply power at tt and code 16 is 6.22 mW (power bench, limit 7 mW), and the bias starts within 2.35 us at tt (startup bench, supply ramp and en edge, limit 5 us).
+
+The rows that are not met yet, and every part that is not built yet, are listed with their reasons and figures in signoff/pending, which CI prints.
 
 ## 3 Use
 
@@ -47,13 +61,13 @@ Two commands do everything on a fresh machine, from the project root.
 | command | what it does |
 |---|---|
 | `make response` | runs the synthesis script (design/flf.py), builds the co-simulated counter, simulates the whole filter at tt with its trim search and writes doc/response_tt.png |
-| `make test` | runs the unit tests (pytest), then `signoff run` whole on each configuration in signoff/ |
+| `make test` | runs the unit tests (pytest), draws the biquad, then runs `signoff run` whole on each configuration in signoff/ |
 
 CI runs `.ci/run`, which checks the tools, installs the Python packages of requirements.txt and calls `make test`.
 
 ## 4 Sign-off
 
-The project needs `signoff`, the sign-off tool installed on the machine (`signoff help`). It judges the benches of signoff/denflf.toml against the locked limits in signoff/denflf.limits.toml at the corners tt, ss_hot, ss_cold and ff_cold, with eight fixed-seed mismatch samples at tt. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure listed in signoff/pending and is not signed off.
+The project needs `signoff`, the sign-off tool installed on the machine (`signoff help`). It judges the benches of signoff/denflf.toml against the locked limits in signoff/denflf.limits.toml at the corners tt, ss_hot, ss_cold and ff_cold, with eight fixed-seed mismatch samples at tt, and the drawn biquad of signoff/denflf_biquad.toml (DRC, LVS, extraction and the resonator bench on the extracted netlist) against signoff/denflf_biquad.limits.toml. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure listed in signoff/pending and is not signed off.
 
 ## 5 Files
 
@@ -61,9 +75,10 @@ The table below lists where each part of the IP lives.
 
 | folder | contents |
 |---|---|
-| circuits/ | hand-written SPICE subcircuits, one block a file: ota_gm (unit transconductor), ota_int, ota_osc and its level detector, biquad, bias, slicer and the analog top denflf |
+| circuits/ | hand-written SPICE subcircuits, one block a file: ota_gm (unit transconductor), ota_int, ota_osc and its level detector, biquad, bias, servo, slicer and the analog top denflf |
+| layout/ | the script that draws the biquad from the kit's PCells (`make layout`), and the script of its picture |
 | rtl/ | test_counter.sv, the test-mode sequencer and edge counter |
 | benches/ | ngspice testbenches, the whole-filter bench library with the trim search (filter.py) and the measurement library (measure.py) |
-| design/ | FLF synthesis (flf.py), gm/ID tables (gmid.py) and the response plot |
-| tests/ | pytest tests, the counter and reset testbenches, and test inputs in tests/cases/ |
-| doc/ | design review, design notes and results |
+| design/ | FLF synthesis (flf.py), gm/ID tables (gmid.py), crossing runs (crossings.py) and the response plot |
+| tests/ | pytest tests, the counter and reset testbenches, the planted faults and test inputs in tests/cases/ |
+| doc/ | design review, design notes and the layout picture |
