@@ -31,32 +31,34 @@ xnld   nl  nl  vss vss sg13_lv_nmos w=40u l=2u ng=8 as=11.6p ad=11.6p ps=84.64u 
 * ------------------------------------------------------------------------------
 * A gain of Gm R = 10 lifts 19 mV to about 190 mV, well above the followers'
 * weak-inversion slope, and divides the offset of everything after it by 10.
-* k = 0.1 keeps its gate load on the resonator small. The gain follows RC
-* over the corners, and the replica below cancels it.
-xpa    ap  an  inp inn on vdd vss lbp vbpc nl  vbnc tcm ota_gm k=0.1
-* 20 segments of 13.3 kOhm, 265 kOhm across the outputs
-xrd1   ap  d1  vss rppd w=1u l=50.9u
-xrd2   d1  d2  vss rppd w=1u l=50.9u
-xrd3   d2  d3  vss rppd w=1u l=50.9u
-xrd4   d3  d4  vss rppd w=1u l=50.9u
-xrd5   d4  d5  vss rppd w=1u l=50.9u
-xrd6   d5  d6  vss rppd w=1u l=50.9u
-xrd7   d6  d7  vss rppd w=1u l=50.9u
-xrd8   d7  d8  vss rppd w=1u l=50.9u
-xrd9   d8  d9  vss rppd w=1u l=50.9u
-xrd10  d9  d10 vss rppd w=1u l=50.9u
-xrd11  d10 d11 vss rppd w=1u l=50.9u
-xrd12  d11 d12 vss rppd w=1u l=50.9u
-xrd13  d12 d13 vss rppd w=1u l=50.9u
-xrd14  d13 d14 vss rppd w=1u l=50.9u
-xrd15  d14 d15 vss rppd w=1u l=50.9u
-xrd16  d15 d16 vss rppd w=1u l=50.9u
-xrd17  d16 d17 vss rppd w=1u l=50.9u
-xrd18  d17 d18 vss rppd w=1u l=50.9u
-xrd19  d18 d19 vss rppd w=1u l=50.9u
-xrd20  d19 an  vss rppd w=1u l=50.9u
-* 200 fF a side for the CMFB of ota_gm, which rang at 20 MHz on the bare
-* outputs (24% undershoot, 17% with these); they cost 9% of gain at f0
+* The gain follows RC over the corners, and the replica below cancels it.
+* k = 0.2 is the smallest that leaves the CMFB of ota_gm its range. At
+* k = 0.1 the rounded fingers give one diode finger against two sinks, at
+* most 1 I_u where the outputs need 1.25 I_u, and ap and an sat near 1.07 V
+* with the followers off.
+xpa    ap  an  inp inn on vdd vss lbp vbpc nl  vbnc tcm ota_gm k=0.2
+* 20 segments of 6.6 kOhm, 133 kOhm across the outputs
+xrd1   ap  d1  vss rppd w=1u l=25.45u
+xrd2   d1  d2  vss rppd w=1u l=25.45u
+xrd3   d2  d3  vss rppd w=1u l=25.45u
+xrd4   d3  d4  vss rppd w=1u l=25.45u
+xrd5   d4  d5  vss rppd w=1u l=25.45u
+xrd6   d5  d6  vss rppd w=1u l=25.45u
+xrd7   d6  d7  vss rppd w=1u l=25.45u
+xrd8   d7  d8  vss rppd w=1u l=25.45u
+xrd9   d8  d9  vss rppd w=1u l=25.45u
+xrd10  d9  d10 vss rppd w=1u l=25.45u
+xrd11  d10 d11 vss rppd w=1u l=25.45u
+xrd12  d11 d12 vss rppd w=1u l=25.45u
+xrd13  d12 d13 vss rppd w=1u l=25.45u
+xrd14  d13 d14 vss rppd w=1u l=25.45u
+xrd15  d14 d15 vss rppd w=1u l=25.45u
+xrd16  d15 d16 vss rppd w=1u l=25.45u
+xrd17  d16 d17 vss rppd w=1u l=25.45u
+xrd18  d17 d18 vss rppd w=1u l=25.45u
+xrd19  d18 d19 vss rppd w=1u l=25.45u
+xrd20  d19 an  vss rppd w=1u l=25.45u
+* 200 fF a side against ringing of the CMFB of ota_gm on the bare outputs
 xcgp   ap  vss cap_cmim w=11.5u l=11.5u  $ 200 fF
 xcgn   an  vss cap_cmim w=11.5u l=11.5u  $ 200 fF
 
@@ -64,7 +66,7 @@ xcgn   an  vss cap_cmim w=11.5u l=11.5u  $ 200 fF
 * Reference
 * ------------------------------------------------------------------------------
 * The only ratio-defined voltage on the die without a bandgap is a fraction
-* of the supply: 2.85% of vdd (34 mV at 1.2 V) across xrm, at 0.40 vdd. The
+* of the supply: 3.16% of vdd (38 mV at 1.2 V) across xrm, at 0.40 vdd. The
 * preamplifiers' common mode is set to tcm (0.35 vdd) rather than vcm, to
 * leave the followers below their tails' saturation at ff_cold.
 xrt1   vdd rt1 vss rppd w=1u l=103u
@@ -72,7 +74,7 @@ xrt2   rt1 rt2 vss rppd w=1u l=103u
 xrt3   rt2 rt3 vss rppd w=1u l=103u
 xrt4   rt3 rt4 vss rppd w=1u l=103u
 xrt5   rt4 thi vss rppd w=1u l=103u
-xrm    thi tlo vss rppd w=1u l=25.8u
+xrm    thi tlo vss rppd w=1u l=28.8u
 xrb0   tlo tcm vss rppd w=1u l=46u
 xrb1   tcm rb1 vss rppd w=1u l=46u
 xrb2   rb1 rb2 vss rppd w=1u l=92u
@@ -80,11 +82,11 @@ xrb3   rb2 rb3 vss rppd w=1u l=92u
 xrb4   rb3 rsw vss rppd w=1u l=92u
 xrsw   rsw on  vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ Ron under 1% of the divider
 
-* Replica of the preamplifier at a quarter of its gain: 5 times the Gm on a
-* twentieth of the resistance. It holds the reference pair about 100 mV
-* apart, so the gain drops out of the amplitude. It is 4 times larger and
-* takes a 4 times larger step than the preamplifier would, for a small share
-* of input offset.
+* Replica of the preamplifier at a quarter of its gain: 2.5 times the Gm on
+* a tenth of the resistance, with segments equal to the preamplifier's. It
+* holds the reference pair about 100 mV apart, so the gain drops out of the
+* amplitude. It is 2.5 times larger and takes a 4 times larger step than the
+* preamplifier would, for a small share of input offset.
 xpr    rp  rn  thi tlo on vdd vss lbp vbpc nl  vbnc tcm ota_gm k=0.5
 xrr1   rp  rc  vss rppd w=1u l=25.45u
 xrr2   rc  rn  vss rppd w=1u l=25.45u

@@ -136,3 +136,32 @@ where i is the break source's branch current; the right ratio is
 test in tests/test_measure.py) now pins the combination, which lives in the
 measurement library. Every CMFB figure of the first cut was computed with
 the wrong sign, so none of them is quoted any more.
+
+1.14 Test amplitude with the real bias
+--------------------------------------
+
+With the bias and servo cells in place of the ideal unit current, the
+oscillator bench gave 88.8 mV at BP1, a start of 27.2 us and a pull of
+-1.25% at tt, with the amplitude still growing at 30 us. The operating
+point in test mode showed the level detector's preamplifier with both
+outputs near 1.07 V and its followers carrying 4 nA. At k = 0.1 the rounded
+fingers of ota_gm give its CMFB one diode finger against two controlled
+sinks, which can sink at most 1 I_u where the outputs need 1.25 I_u, so the
+CMFB railed. The rectifier then saw no amplitude, the comparator sat at its
+balance current and the tail stayed at the value that only cancels the
+damping, so the oscillation grew slowly until its peaks reached the
+followers. The loss of range came with the shorter CMFB sinks of ota_gm
+rather than with the bias itself. The preamplifier is now k = 0.2 on half
+the load (segments of l = 25.45 um, as in the replica), which keeps the gain
+of 10 and the replica's ratio of a quarter, and xrm is 28.8 um long to put
+the amplitude back near 19 mV. The oscillator bench, run on the schematic
+at each corner, gives the figures in the table below.
+
+======== ========= ============ ============== ============ ==================
+corner   f0 (MHz)  amp_bp1 (mV) osc_start (us) pull (%)     step overshoot (%)
+======== ========= ============ ============== ============ ==================
+tt       1.9882    18.4         2.4            -0.18        1.8
+ss_hot   1.6487    18.1         6.2            -0.14        6.8
+ss_cold  1.6349    16.2         8.1            -0.25        7.6
+ff_cold  2.4233    19.8         1.8            -0.27        6.0
+======== ========= ============ ============== ============ ==================
