@@ -93,7 +93,10 @@ def oscillation(context, code, order, fc):
         f"wrdata {data} v(xdut.v1p)-v(xdut.v1n) v(xdut.v2p)-v(xdut.v2n) v(xdut.v3p)-v(xdut.v3n) "
         "v(count_v) v(done_v) v(osc_en)",
     ])
-    bench.run(context, f"osc_{order}", context.header, pins(code, order), control, minutes=40)
+    # a transient operating point stops at its initial time point once the
+    # d_cosim counter and its bridges are in the circuit
+    bench.run(context, f"osc_{order}", context.header, pins(code, order), control, minutes=40,
+              op_by_transient=False)
     time, (v1, v2, v3, count_v, done_v, osc_en) = measure.read_tran(data, vectors=6)
 
     count = round(float(count_v[-1]))

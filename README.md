@@ -50,7 +50,7 @@ The drawn biquad alone was judged on its extracted netlist (capacitance only) by
 
 The wiring lowers f0 by 1.5 to 2.0 % against the schematic at the same code, which a trim on the drawn filter takes up.
 
-The supply power at tt and code 16 is 6.22 mW (power bench, limit 7 mW), and the bias starts within 2.35 us at tt (startup bench, supply ramp and en edge, limit 5 us).
+The supply power at tt and code 16 is 6.22 mW (power bench, limit 7 mW), and the bias starts within 2.35 us at tt and 3.76 us at ss_cold (startup bench, supply ramp and en edge, limit 5 us). The Gm-R servo has 72.7 to 78.4 degrees of phase margin and steps the unit current by 1.0148 to 1.0152 a code at the four corners (servo bench). Biquad 1 alone in test mode (oscillator bench, `signoff sim signoff/denflf.toml oscillator --corner CORNER`, one corner a run) settles at 16.2 to 19.8 mV peak at BP1, starts within 8.1 us and oscillates 0.14 to 0.27 % below its small-signal f0.
 
 The rows that are not met yet, and every part that is not built yet, are listed with their reasons and figures in signoff/pending, which CI prints.
 
