@@ -148,9 +148,14 @@ and the transient fallback that follows starts from the NaN state and fails
 with "timestep too small" in some decks (ss_hot at code 24 and tt mismatch
 sample 3 in the last CI run). The whole-filter decks now skip the first three
 methods and find the operating point by a transient alone (ngspice's optran
-with a 2 us supply ramp and 25 us in all), which converged at every corner
-tried and costs about 55 s at tt. It ends within 0.3 mV of the exact
-operating point on the bias lines (op at tt, schematic).
+with a 2 us supply ramp and 25 us in all), which costs about 55 s at tt and
+ends within 0.3 mV of the exact operating point on the bias lines (op at tt,
+schematic). It is not robust either: in the CI run of commit 81a55b3 it
+stopped with "timestep too small" for tt mismatch sample 7 at code 18, a deck
+that converges with a 5 us ramp and a 50 ns step. The DC sweep, start-up and
+test-mode decks keep ngspice's own order, because a transient operating point
+there was slow or stopped at the initial time point with the co-simulated
+counter.
 
 1.15 Common-mode loops in test mode
 -----------------------------------

@@ -20,25 +20,25 @@ The signal flows from the mixer pins through g_in into biquad 1, and from each r
 
 ## 2 Results
 
-Every figure below comes from the schematic (transistors, no layout), except the biquad's Q0, which comes from the extracted layout. The figures were made by `signoff sim signoff/denflf.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold --samples 0` at the commit that added this table, with the bench named in the first column. The benches that need a trimmed filter run their own trim search at 27 C and 1.2 V with the corner's process and passives, then measure at the corner.
+Every figure below comes from the schematic (transistors, no layout), except the biquad's Q0, which comes from the extracted layout. The figures of the whole filter come from `signoff run signoff/denflf.toml` in a clean-clone CI run (`CI=true bash .ci/run`) of commit 81a55b3, with the bench named in the first column. The benches that need a trimmed filter run their own trim search at 27 C and 1.2 V with the corner's process and passives, then measure at the corner.
 
 The table below gives the whole filter's figures after trim. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C, wcs passives), ss_cold (1.08 V, -40 C, wcs) and ff_cold (1.32 V, -40 C, bcs).
 
 | bench | figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|---|
 | ac | trim code | 16 | 28 | 28 | 3 | |
-| ac | centre frequency error | -0.63 % | -1.80 % | -1.95 % | +0.50 % | within 3 % |
-| ac | passband ripple | 0.45 dB | 0.79 dB | 0.64 dB | 0.39 dB | at most 1.0 dB |
+| ac | centre frequency error | -0.64 % | -1.81 % | -1.96 % | +0.48 % | within 3 % |
+| ac | passband ripple | 0.45 dB | 0.80 dB | 0.64 dB | 0.38 dB | at most 1.0 dB |
 | ac | attenuation at 0.6 MHz | 45.9 dB | 45.2 dB | 45.3 dB | 46.2 dB | at least 30 dB |
 | ac | passband gain | -0.37 dB | -1.32 dB | -0.94 dB | +0.05 dB | within 1 dB at tt |
-| ac | Q0 of biquads 2 and 3 | 15.82, 15.83 | 14.93, 14.88 | 15.14, 15.06 | 15.90, 15.91 | |
-| thd | THD, 2.0 MHz tone | -47.3 dB | -55.8 dB | -44.9 dB | -40.0 dB | at most -32 dB |
-| thd | gain of the 2.0 MHz tone | -1.47 dB | -1.80 dB | -1.96 dB | -2.46 dB | within 2 dB |
+| ac | Q0 of biquads 2 and 3 | 15.82, 15.83 | 14.93, 14.88 | 15.13, 15.05 | 15.90, 15.90 | |
+| thd | THD, 2.0 MHz tone | -47.3 dB | -55.8 dB | -44.8 dB | -39.9 dB | at most -32 dB |
+| thd | gain of the 2.0 MHz tone | -1.47 dB | -1.80 dB | -1.95 dB | -2.45 dB | within 2 dB |
 | integrator | DC gain | 63.3 dB | 54.4 dB | 62.7 dB | 69.0 dB | at least 60 dB (own row) |
 | integrator | phase error at f0 | -5.31 mrad | -4.45 mrad | -4.50 mrad | -5.66 mrad | -6.25 to -3.25 mrad (own row) |
 | integrator | Gm at 100 mV over small-signal Gm | 0.971 | 0.990 | 0.970 | 0.916 | |
 
-The ripple row is also run on eight fixed-seed mismatch samples at tt (`signoff sim signoff/denflf.toml ac --corner tt`). Their passband ripple lies between 0.26 and 0.70 dB (limit 1.0 dB) and the spread of the three biquads' f0 between 0.12 and 0.46 %.
+The ripple row is also run on eight fixed-seed mismatch samples at tt. In the same run seven of them give a passband ripple of 0.27 to 0.70 dB (limit 1.0 dB) and a spread of the three biquads' f0 of 0.12 to 0.46 %; the operating point of sample 7 did not converge at one code of its trim search, which signoff/pending lists.
 
 The drawn biquad alone was judged on its extracted netlist (capacitance only) by `signoff sim signoff/denflf_biquad.toml resonator --corner tt,ss_hot,ss_cold,ff_cold`, at the code of a trim search on its schematic. The table below gives its figures.
 
@@ -50,7 +50,7 @@ The drawn biquad alone was judged on its extracted netlist (capacitance only) by
 
 The wiring lowers f0 by 1.5 to 2.0 % against the schematic at the same code, which a trim on the drawn filter takes up.
 
-The supply power at tt and code 16 is 6.22 mW (power bench, limit 7 mW), and the bias starts within 2.35 us at tt and 3.76 us at ss_cold (startup bench, supply ramp and en edge, limit 5 us). The Gm-R servo has 72.7 to 78.4 degrees of phase margin and steps the unit current by 1.0148 to 1.0152 a code at the four corners (servo bench). Biquad 1 alone in test mode (oscillator bench, `signoff sim signoff/denflf.toml oscillator --corner CORNER`, one corner a run) settles at 16.2 to 19.8 mV peak at BP1, starts within 8.1 us and oscillates 0.14 to 0.27 % below its small-signal f0.
+In the CI run the supply power at tt and code 16 is 6.22 mW (power bench, limit 7 mW), and the bias starts within 3.26 us at ss_hot and 3.76 us at ss_cold (startup bench, supply ramp and en edge, limit 5 us). At tt it started within 2.35 us in a run whose reference operating point was found by a transient; with ngspice's own order of methods that operating point does not converge at tt and ff_cold, which signoff/pending lists. The Gm-R servo has 72.7 to 78.4 degrees of phase margin and steps the unit current by 1.0148 to 1.0152 a code at the four corners (servo bench). Biquad 1 alone in test mode (oscillator bench) settles at 16.2 to 19.8 mV peak at BP1, starts within 8.1 us and oscillates 0.14 to 0.27 % below its small-signal f0.
 
 The rows that are not met yet, and every part that is not built yet, are listed with their reasons and figures in signoff/pending, which CI prints.
 
@@ -69,7 +69,11 @@ CI runs `.ci/run`, which checks the tools, installs the Python packages of requi
 
 The project needs `signoff`, the sign-off tool installed on the machine (`signoff help`). It judges the benches of signoff/denflf.toml against the locked limits in signoff/denflf.limits.toml at the corners tt, ss_hot, ss_cold and ff_cold, with eight fixed-seed mismatch samples at tt, and the drawn biquad of signoff/denflf_biquad.toml (DRC, LVS, extraction and the resonator bench on the extracted netlist) against signoff/denflf_biquad.limits.toml. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure listed in signoff/pending and is not signed off.
 
-## 5 Files
+## 5 Exceptions
+
+The specification asks for a script of the project's own that measures the latch-up rule LU.b and the wide-metal spacing rules. None is written, because the kit's KLayout DRC deck, which signoff runs on the drawn biquad, owns those rules, and the project copies no check of signoff. The item stands in signoff/pending.
+
+## 6 Files
 
 The table below lists where each part of the IP lives.
 
