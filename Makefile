@@ -9,7 +9,7 @@ JOBS      ?= $(shell nproc)
 AC_TT     := build/signoff/denflf.sim.ac/spec/ac/tt
 PYTHON_EXE ?= python3
 
-.PHONY: all response test pytest signoff cosim crossings layout layout-picture clean
+.PHONY: all response test pytest signoff results cosim crossings layout layout-picture clean
 
 all: response
 
@@ -36,6 +36,10 @@ signoff: cosim layout
 	    echo "== signoff run $$config"; \
 	    signoff run $$config -j $(JOBS) || exit 1; \
 	done
+
+# the README's results tables from the last sign-off runs; RUN names them
+results:
+	python3 design/results.py $(patsubst signoff/%.toml,build/signoff/%,$(CONFIGS)) --run "$(RUN)" --readme README.md
 
 # ------------------------------------------------------------------------------
 # Records too long for CI

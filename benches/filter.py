@@ -130,12 +130,30 @@ ERRORS = re.compile(r"(?im)^\s*(error\b.*|.*timestep too small.*|.*simulation\(s
 # cover the slowest start of the bias and servo (5 us) several times over.
 OP_BY_TRANSIENT = "optran 0 0 0 100n 25u 2u"
 
+# Some decks (one mismatch sample at one code) stop with "timestep too small"
+# on the 2 us ramp and converge on a slower one, which is then tried once.
+OP_BY_SLOW_TRANSIENT = "optran 0 0 0 50n 25u 5u"
+OP_FAILED = re.compile(r"(?i)transient op failed")
+
 
 def run(context, name, header, body, control, minutes=30, prelude="", op_by_transient=True, netlist=None):
     """Write and run one deck in the run folder; any ngspice error is fatal."""
+    if not op_by_transient:
+        return run_once(context, name, header, body, control, minutes, prelude, "", netlist)
+    try:
+        return run_once(context, name, header, body, control, minutes, prelude, OP_BY_TRANSIENT, netlist)
+    except BenchError as error:
+        if not OP_FAILED.search(str(error)):
+            raise
+    print(f"note: {name}: the operating point failed on a 2 us supply ramp and is retried on a 5 us one")
+    return run_once(context, f"{name}_slow", header, body, control, minutes, prelude, OP_BY_SLOW_TRANSIENT,
+                    netlist)
+
+
+def run_once(context, name, header, body, control, minutes, prelude, op_line, netlist):
     deck = context.folder / f"{name}.sp"
     log = context.folder / f"{name}.log"
-    start = f"{OP_BY_TRANSIENT}\n" if op_by_transient else ""
+    start = f"{op_line}\n" if op_line else ""
     deck.write_text(f"* {name}\n{header}{prelude}.include \"{netlist or context.netlist}\"\n{body}"
                     f".control\nset num_threads=1\n{start}{control}\n.endc\n.end\n")
     try:

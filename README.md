@@ -20,47 +20,92 @@ The signal flows from the mixer pins through g_in into biquad 1, and from each r
 
 ## 2 Results
 
-Every figure below comes from the schematic (transistors, no layout), except the biquad's Q0, which comes from the extracted layout. The figures of the whole filter come from `signoff run signoff/denflf.toml` in a clean-clone CI run (`CI=true bash .ci/run`) of commit 81a55b3, with the bench named in the first column. The benches that need a trimmed filter run their own trim search at 27 C and 1.2 V with the corner's process and passives, then measure at the corner.
+Every whole-filter figure comes from the schematic (transistors, no layout). The biquad's Q0 comes from its extracted layout (capacitance only), at the code of a trim search on its schematic. The benches that need a trimmed filter run their own trim search at 27 C and 1.2 V with the corner's process and passives, then measure at the corner. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C, wcs passives), ss_cold (1.08 V, -40 C, wcs) and ff_cold (1.32 V, -40 C, bcs).
 
-The table below gives the whole filter's figures after trim. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C, wcs passives), ss_cold (1.08 V, -40 C, wcs) and ff_cold (1.32 V, -40 C, bcs).
+<!-- results: begin -->
+The tables below are written by design/results.py from the clean-clone CI run of commit 81a55b3 (`CI=true bash .ci/run`). The column 'from' says whether a row was judged on the schematic or on the extracted layout.
 
-| bench | figure | tt | ss_hot | ss_cold | ff_cold | limit |
-|---|---|---|---|---|---|---|
-| ac | trim code | 16 | 28 | 28 | 3 | |
-| ac | centre frequency error | -0.64 % | -1.81 % | -1.96 % | +0.48 % | within 3 % |
-| ac | passband ripple | 0.45 dB | 0.80 dB | 0.64 dB | 0.38 dB | at most 1.0 dB |
-| ac | attenuation at 0.6 MHz | 45.9 dB | 45.2 dB | 45.3 dB | 46.2 dB | at least 30 dB |
-| ac | passband gain | -0.37 dB | -1.32 dB | -0.94 dB | +0.05 dB | within 1 dB at tt |
-| ac | Q0 of biquads 2 and 3 | 15.82, 15.83 | 14.93, 14.88 | 15.13, 15.05 | 15.90, 15.90 | |
-| thd | THD, 2.0 MHz tone | -47.3 dB | -55.8 dB | -44.8 dB | -39.9 dB | at most -32 dB |
-| thd | gain of the 2.0 MHz tone | -1.47 dB | -1.80 dB | -1.95 dB | -2.45 dB | within 2 dB |
-| integrator | DC gain | 63.3 dB | 54.4 dB | 62.7 dB | 69.0 dB | at least 60 dB (own row) |
-| integrator | phase error at f0 | -5.31 mrad | -4.45 mrad | -4.50 mrad | -5.66 mrad | -6.25 to -3.25 mrad (own row) |
-| integrator | Gm at 100 mV over small-signal Gm | 0.971 | 0.990 | 0.970 | 0.916 | |
+The rows of denflf (verdict FAIL) are these.
 
-The ripple row is also run on eight fixed-seed mismatch samples at tt. In the same run seven of them give a passband ripple of 0.27 to 0.70 dB (limit 1.0 dB) and a spread of the three biquads' f0 of 0.12 to 0.46 %; the operating point of sample 7 did not converge at one code of its trim search, which signoff/pending lists.
+| row | limit | tt | ss_hot | ss_cold | ff_cold | from | status |
+|---|---|---|---|---|---|---|---|
+| ripple | at most 1 dB | 0.453 | 0.7972 | 0.6382 | 0.3833 | schematic | met |
+| atten_0p6 | at least 30 dB | 45.89 | 45.2 | 45.33 | 46.18 | schematic | met |
+| fc_error | -3 to 3 % | -0.6408 | -1.809 | -1.962 | 0.4842 | schematic | met |
+| gain_typ | -1 to 1 dB | -0.3673 |  |  |  | schematic | met |
+| ripple_mismatch | at most 1 dB |  |  |  |  |  | no value |
+| ripple_stretch | at most 0.2 dB | 0.453 |  |  |  | schematic | missed (stretch) |
+| atten_stretch | at least 40 dB | 45.89 | 45.2 | 45.33 | 46.18 | schematic | met (stretch) |
+| thd | at most -32 dB | -47.3 | -55.82 | -44.84 | -39.9 | schematic | met |
+| tone_gain | -2 to 2 dB | -1.47 | -1.797 | -1.952 | -2.454 | schematic | missed, pending |
+| cmfb_integrator | at least 55 deg |  |  |  |  |  | no value, pending |
+| cmfb_damping | at least 55 deg |  |  |  |  |  | no value, pending |
+| cmfb_input | at least 55 deg |  |  |  |  |  | no value, pending |
+| cmfb_feedback | at least 55 deg |  |  |  |  |  | no value, pending |
+| cmfb_summing | at least 55 deg |  |  |  |  |  | no value, pending |
+| bias_start | at most 5 us |  |  |  |  |  | no value, pending |
+| osc_start | at most 20 us |  |  |  |  |  | no value, pending |
+| count_error | -2 to 2 % |  |  |  |  |  | no value, pending |
+| power | at most 7 mW | 6.216 |  |  |  | schematic | met |
+| model_fc | -1 to 1 % |  |  |  |  |  | missed, pending |
+| counter_bench | at most 0 |  |  |  |  |  | missed, pending |
+| counter_reset | at most 0 | 0 |  |  |  | RTL | met |
+| flow_route | at most 0 |  |  |  |  |  | missed, pending |
+| flow_setup_slow | at least 0 ns |  |  |  |  |  | missed, pending |
+| flow_hold_slow | at least 0 ns |  |  |  |  |  | missed, pending |
+| flow_setup_fast | at least 0 ns |  |  |  |  |  | missed, pending |
+| flow_hold_fast | at least 0 ns |  |  |  |  |  | missed, pending |
+| integrator_phase | -6.25 to -3.25 mrad | -5.306 | -4.451 | -4.5 | -5.656 | schematic | met |
+| integrator_gain | at least 60 dB | 63.26 | 54.37 | 62.73 | 69.01 | schematic | missed, pending |
+| servo_pm | at least 55 deg | 72.87 | 72.68 | 78.35 | 76.14 | schematic | met |
+| gm_drift | at most 0.5 % | 0.5687 | 0.711 | 0.711 | 0.4791 | schematic | missed, pending |
+| osc_pull | -0.5 to 0.5 % | -0.1844 | -0.1365 | -0.2463 | -0.2732 | schematic | met |
 
-The drawn biquad alone was judged on its extracted netlist (capacitance only) by `signoff sim signoff/denflf_biquad.toml resonator --corner tt,ss_hot,ss_cold,ff_cold`, at the code of a trim search on its schematic. The table below gives its figures.
+The rows of denflf_biquad (verdict PASS) are these.
 
-| figure | tt | ss_hot | ss_cold | ff_cold | limit |
+| row | limit | tt | ss_hot | ss_cold | ff_cold | from | status |
+|---|---|---|---|---|---|---|---|
+| q0 | 14.44 to 16.49 | 15.99 | 15.1 | 15.29 | 16.1 | extracted layout | met |
+
+The benches also print the figures below, on the same netlists.
+
+| bench | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| trim code | 16 | 28 | 28 | 2 | |
-| Q0, extracted | 15.99 | 15.09 | 15.29 | 16.08 | 14.44 to 16.49 |
-| f0, extracted | 1.967 MHz | 1.945 MHz | 1.942 MHz | 1.959 MHz | |
+| ac | trim code | 16 | 28 | 28 | 3 |
+| ac | centre frequency (MHz) | 1.985 | 1.961 | 1.958 | 2.007 |
+| ac | Q0 of biquad 2 in place | 15.82 | 14.93 | 15.13 | 15.9 |
+| ac | Q0 of biquad 3 in place | 15.83 | 14.88 | 15.05 | 15.9 |
+| thd | gain of the 2.0 MHz tone (dB) | -1.47 | -1.797 | -1.952 | -2.454 |
+| integrator | integrator Gm at 100 mV over small-signal Gm | 0.971 | 0.9896 | 0.9704 | 0.9156 |
+| integrator | folding sink VDS margin (mV) | 50.27 | 61.59 | 31.01 | 41.7 |
+| integrator | tail VDS margin (mV) | 11.81 | -15.01 | 6.465 | 42.67 |
+| servo | servo current step a code | 1.015 | 1.015 | 1.015 | 1.015 |
+| oscillator | test oscillation at BP1, biquad 1 alone (mV peak) | 18.39 | 18.07 | 16.17 | 19.84 |
+| oscillator | test oscillation start, biquad 1 alone (us) | 2.361 | 6.2 | 8.091 | 1.758 |
+| resonator | f0 of the biquad alone (MHz) | 1.967 | 1.945 | 1.942 | 1.987 |
+| startup | bias start (us) |  | 3.261 | 3.763 |  |
 
-The wiring lowers f0 by 1.5 to 2.0 % against the schematic at the same code, which a trim on the drawn filter takes up.
+The mismatch samples at tt, by fixed seed, give the figures below.
 
-In the CI run the supply power at tt and code 16 is 6.22 mW (power bench, limit 7 mW), and the bias starts within 3.26 us at ss_hot and 3.76 us at ss_cold (startup bench, supply ramp and en edge, limit 5 us). At tt it started within 2.35 us in a run whose reference operating point was found by a transient; with ngspice's own order of methods that operating point does not converge at tt and ff_cold, which signoff/pending lists. The Gm-R servo has 72.7 to 78.4 degrees of phase margin and steps the unit current by 1.0148 to 1.0152 a code at the four corners (servo bench). Biquad 1 alone in test mode (oscillator bench) settles at 16.2 to 19.8 mV peak at BP1, starts within 8.1 us and oscillates 0.14 to 0.27 % below its small-signal f0.
+| figure | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| ripple (dB) | 0.6977 | 0.6456 | 0.2666 | 0.4697 | 0.3422 | 0.5048 | no value | 0.2751 |
+| f0 spread of the biquads (%) | 0.1661 | 0.2126 | 0.4555 | 0.1833 | 0.2025 | 0.1233 | no value | 0.1844 |
+
+<!-- results: end -->
+
+In the same run the wiring of the drawn biquad lowers its f0 by 1.5 to 2.0 % against the schematic at the same code, which a trim on the drawn filter takes up.
 
 The rows that are not met yet, and every part that is not built yet, are listed with their reasons and figures in signoff/pending, which CI prints.
 
 ## 3 Use
 
-Two commands do everything on a fresh machine, from the project root.
+The commands below run from the project root on a fresh machine.
 
 | command | what it does |
 |---|---|
 | `make response` | runs the synthesis script (design/flf.py), builds the co-simulated counter, simulates the whole filter at tt with its trim search and writes doc/response_tt.png |
+| `make results RUN="..."` | rewrites the results tables of section 2 from the last sign-off runs in build/signoff, naming the run |
 | `make test` | runs the unit tests (pytest), draws the biquad, then runs `signoff run` whole on each configuration in signoff/ |
 
 CI runs `.ci/run`, which checks the tools, installs the Python packages of requirements.txt and calls `make test`.
@@ -83,6 +128,6 @@ The table below lists where each part of the IP lives.
 | layout/ | the script that draws the biquad from the kit's PCells (`make layout`), and the script of its picture |
 | rtl/ | test_counter.sv, the test-mode sequencer and edge counter |
 | benches/ | ngspice testbenches, the whole-filter bench library with the trim search (filter.py) and the measurement library (measure.py) |
-| design/ | FLF synthesis (flf.py), gm/ID tables (gmid.py), crossing runs (crossings.py) and the response plot |
+| design/ | FLF synthesis (flf.py), gm/ID tables (gmid.py), crossing runs (crossings.py), the README's results tables (results.py) and the response plot |
 | tests/ | pytest tests, the counter and reset testbenches, the planted faults and test inputs in tests/cases/ |
 | doc/ | design review, design notes and the layout picture |

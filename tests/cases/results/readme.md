@@ -1,0 +1,9 @@
+# demo
+
+## Results
+
+<!-- results: begin -->
+old table
+<!-- results: end -->
+
+## Use
