@@ -14,9 +14,11 @@ TOLERANCE = 0.02        # settled within 2% of the designed current
 DESIGN_BAND = 0.10      # a settled current further than 10% away fails
 
 # A probe PMOS of the vbp unit (20 um x 1 um) reads I_u, the current that
-# the servo sets; its drain is held where an OTA tail's would be.
+# the servo sets; its drain is held where an OTA tail's would be. Its source
+# is on vdd, behind the supply resistor as the tails are: the whole filter
+# drops about 10 mV there, which on vsup would read 13% high at tt.
 PROBE = """\
-xprobe pd xdut.vbp vsup vsup sg13_lv_pmos w=20u l=1u ng=4 as=5.8p ad=5.8p ps=42.3u pd=42.3u
+xprobe pd xdut.vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=4 as=5.8p ad=5.8p ps=42.3u pd=42.3u
 vprobe pd pdh 0
 eprobe pdh 0 vsup 0 0.8
 """
@@ -46,14 +48,44 @@ def fixture(supply, enable):
     return "\n".join(lines) + "\n" + PROBE
 
 
+# The designed current is the operating point of the bias and the servo
+# alone, steered to the running state by start values. The filter only
+# loads their lines with gates, so it sets the same current, and Newton's
+# method on the whole filter does not converge at tt and ff_cold.
+DESIGN = """\
+.include "{root}/circuits/servo.sp"
+.include "{root}/circuits/bias.sp"
+vsup vsup 0 {{vdd}}
+rsup vsup vdd 2
+ven enp 0 {{vdd}}
+ren enp en 1k
+{trim}
+xbias vdd 0 en vbp vbpc vbn vbnc vref vcm iref1 iref2 bias
+xservo vdd 0 en trim0 trim1 trim2 trim3 trim4 iref1 iref2 vbp vbpc vbn vref vcm servo
+cbp vbp 0 140p
+cbn vbn 0 190p
+xprobe pd vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=4 as=5.8p ad=5.8p ps=42.3u pd=42.3u
+vprobe pd pdh 0
+eprobe pdh 0 vsup 0 0.8
+.nodeset v(vbp)={{vdd-0.4}} v(xservo.vbp_r)={{vdd-0.4}} v(vcm)={{0.5*vdd}}
++ v(xservo.vctl)=0.45 v(xservo.vgn)=0.45 v(iref2)={{vdd-0.5}} v(xservo.outp_r)={{0.5*vdd}}
++ v(xservo.outn_r)={{0.5*vdd}}
+"""
+
+
+def design_fixture():
+    trim = []
+    for bit, level in enumerate(bench.code_bits(CODE)):
+        trim += [f"vt{bit} t{bit}p 0 {{vdd*{level}}}", f"rt{bit} t{bit}p trim{bit} 1k"]
+    return DESIGN.format(root=bench.ROOT, trim="\n".join(trim))
+
+
 def startup():
     context = bench.Context()
 
-    # designed current: operating point of the enabled bias on a settled supply
-    # ngspice's own order of operating-point methods: the transient one alone
-    # stopped with "timestep too small" on this fixture at ff_cold
-    text = bench.run(context, "design", context.header, fixture("{vdd}", "{vdd}"),
-                     "op\nprint -i(vprobe)", op_by_transient=False)
+    # designed current, from the bias and servo alone
+    text = bench.run(context, "design", context.header, design_fixture(), "op\nprint -i(vprobe)",
+                     op_by_transient=False)
     designed = None
     for line in text.splitlines():
         if line.strip().startswith("-i(vprobe)"):

@@ -194,3 +194,33 @@ ss_hot   1.6487    18.1         6.2            -0.14        6.8
 ss_cold  1.6349    16.2         8.1            -0.25        7.6
 ff_cold  2.4233    19.8         1.8            -0.27        6.0
 ======== ========= ============ ============== ============ ==================
+
+1.17 Designed current of the start-up bench
+-------------------------------------------
+
+The start-up bench compares the settled bias current with the designed one.
+It took the designed current from an operating point of the whole filter,
+which Newton's method did not find within 30 minutes at tt and not at all at
+ff_cold, so the row gave no value there. The designed current now comes from
+the bias and the servo alone, steered to the running state by start values,
+which converges in about a minute. The filter loads their lines only with
+gates, so it sets the same current. The first run of that deck at tt read
+5.13 uA against 5.80 uA settled in the whole filter. The probe PMOS had its
+source on the bench's supply ahead of the 2 Ohm supply resistor, where the
+whole filter's current drops about 10 mV that the bias and servo alone do
+not, so the probe read 13% high. The probe's source is now on vdd, as the
+tails' are. The bench then gives a bias start of 2.29 us at tt, 3.24 us at
+ss_hot, 3.70 us at ss_cold and 3.67 us at ff_cold, with the settled current
+within 0.6% of the designed one (signoff sim of the startup bench at each
+corner, schematic).
+
+1.18 Operating point on a slower supply ramp
+--------------------------------------------
+
+At tt one mismatch sample stopped at code 18 of its trim search with
+"timestep too small" in the transient that finds the operating point, so
+the ripple row had no value for it. The same deck converges on a supply
+ramp of 5 us with 50 ns steps. Every deck whose transient operating point
+fails is now run once more on that slower ramp, and the bench says so in
+its output.
+

@@ -201,9 +201,9 @@ The table below holds one row for each finding.
    * - LR-07
      - A dead bias passes the start-up row.
      - medium
-     - The start time is taken against the designed current from the
-       operating point, and the bench fails when a settled current is more
-       than 10% from it.
+     - The start time is taken against the designed current, the operating
+       point of the bias and servo alone steered to the running state, and
+       the bench fails when a settled current is more than 10% from it.
      - benches/startup.py; tests/test_measure.py (settle_time on traces that
        never start).
    * - LR-08
