@@ -241,6 +241,26 @@ def phase_at(freq, h, f):
     return float(np.interp(math.log(f), np.log(freq), phase))
 
 
+def transconductor_figures(freq, g, reference, k, f0):
+    """Gm at f0 against k times the reference's, and the lag from the lowest point.
+
+    g and reference are short-circuit output currents per volt of input. The
+    lag is in mrad and positive for a lag.
+    """
+    freq = _axis(freq, "frequency")
+    g = _values(g, freq, "transconductance")
+    reference = _values(reference, freq, "reference transconductance")
+    k = _positive(k, "design ratio")
+    if not (freq[0] < f0 <= freq[-1]):
+        raise MeasureError(f"{f0:.6g} Hz must lie above the lowest point and within the data")
+    if np.any(np.abs(reference) == 0):
+        raise MeasureError("the reference transconductance is zero somewhere")
+    at = lambda h: float(np.interp(math.log(f0), np.log(freq), np.abs(h)))
+    ratio = at(g) / (k * at(reference))
+    lag = 1e3 * (phase_at(freq, g, freq[0]) - phase_at(freq, g, f0))
+    return ratio, lag
+
+
 def resonance(freq, h):
     """Peak frequency and Q of a single bandpass resonance."""
     freq, db = _response(freq, h)

@@ -602,3 +602,53 @@ def test_phase_at_lossy_integrator():
 def test_phase_at_bad_input_raises(h, f):
     with pytest.raises(MeasureError):
         m.phase_at(np.logspace(0, 2, 11), h, f)
+
+
+# ------------------------------------------------------------------------------
+# Transconductor families
+# ------------------------------------------------------------------------------
+
+def pole_gm(freq, gm, pole):
+    return gm / (1 + 1j * freq / pole)
+
+
+def test_transconductor_ratio_and_lag_known_answer():
+    freq = np.geomspace(1e4, 4e6, 41)
+    reference = pole_gm(freq, 376.5e-6, 1e9)
+    # k = 0.1 at 1.01 of the design ratio, one pole at 400 MHz: atan(2/400)
+    g = pole_gm(freq, 1.01 * 0.1 * 376.5e-6, 400e6)
+    ratio, lag = m.transconductor_figures(freq, g, reference, 0.1, 2e6)
+    assert ratio == pytest.approx(1.01 * abs(1 + 2j / 1000) / abs(1 + 2j / 400), rel=1e-4)
+    assert lag == pytest.approx(1e3 * (math.atan(2 / 400) - math.atan(1e-2 / 400)), abs=0.05)
+    # a lead reads negative, and a ratio below the design under 1
+    lead = 0.097 * 376.5e-6 * (1 + 1j * freq / 400e6)
+    ratio, lag = m.transconductor_figures(freq, lead, reference, 0.1, 2e6)
+    assert ratio == pytest.approx(0.97, rel=1e-3)
+    assert lag == pytest.approx(-5.0, abs=0.05)
+
+
+def test_transconductor_inverted_output_keeps_its_lag():
+    freq = np.geomspace(1e4, 4e6, 41)
+    reference = pole_gm(freq, 376.5e-6, 1e9)
+    ratio, lag = m.transconductor_figures(freq, -pole_gm(freq, 37.65e-6, 400e6), reference, 0.1, 2e6)
+    assert ratio == pytest.approx(1.0, rel=1e-3)
+    assert lag == pytest.approx(5.0, abs=0.05)
+
+
+@pytest.mark.parametrize("k, f0, zero", [(0.0, 2e6, False), (-0.1, 2e6, False), (0.1, 9e6, False),
+                                         (0.1, 1e4, False), (0.1, 2e6, True)])
+def test_transconductor_bad_input_raises(k, f0, zero):
+    freq = np.geomspace(1e4, 4e6, 41)
+    reference = np.zeros(freq.size, dtype=complex) if zero else pole_gm(freq, 376.5e-6, 1e9)
+    with pytest.raises(m.MeasureError):
+        m.transconductor_figures(freq, pole_gm(freq, 37.65e-6, 400e6), reference, k, f0)
+
+
+def test_transconductor_garbled_data_raises():
+    freq = np.geomspace(1e4, 4e6, 41)
+    g = pole_gm(freq, 37.65e-6, 400e6)
+    g[3] = np.nan
+    with pytest.raises(m.MeasureError):
+        m.transconductor_figures(freq, g, pole_gm(freq, 376.5e-6, 1e9), 0.1, 2e6)
+    with pytest.raises(m.MeasureError):
+        m.transconductor_figures(freq[:5], g, pole_gm(freq, 376.5e-6, 1e9), 0.1, 2e6)

@@ -1,0 +1,110 @@
+# ==============================================================================
+# family.py : Gm ratio and excess phase of every small transconductor
+# ==============================================================================
+
+import sys
+
+import filter as bench
+import measure
+
+sys.path.insert(0, str(bench.ROOT / "design"))
+import flf  # noqa: E402
+
+F0 = bench.F_CENTRE
+CODE = 16
+
+# instance, family, its k in the netlist and its name in the synthesis. The
+# damping OTA is sized on the ac bench for Q0 (kd in biquad.sp), which the Q0
+# figures judge, so its Gm is read against kd and kept out of the Gm row.
+MEMBERS = [
+    ("xd", "damping", 0.0760, None),
+    ("xgin", "input", 0.09304, "input g_in"),
+    ("xgc2", "input", 0.14340, "coupling g_c2"),
+    ("xgc3", "input", 0.13152, "coupling g_c3"),
+    ("xgf2", "feedback", 0.10261, "feedback g_f2"),
+    ("xgf3", "feedback", 0.03580, "feedback g_f3"),
+    ("xgs1", "summing", 0.07036, "summing g_s1"),
+    ("xgs2", "summing", 0.06355, "summing g_s2"),
+    ("xgs3", "summing", 0.46675, "summing g_s3"),
+    ("xg0", "summing", 0.41520, "load g_0"),
+]
+
+
+def design_ratios():
+    """Each member's Gm over the integrator's, from the synthesis."""
+    gm = dict(flf.transconductances(flf.synthesize()))
+    return {name: (k if synthesis is None else abs(gm[synthesis]) / gm["integrator"])
+            for name, _, k, synthesis in MEMBERS}
+
+
+# Every output is held at a buffered copy of vcm by a 0 V source that reads
+# its short-circuit current; tied to vcm itself they would load the VCM
+# replica with the OTAs' common-mode currents. The reference is the
+# integrator, whose Gm every ratio is designed against.
+def fixture(code):
+    lines = [
+        f"* code {code}",
+        f'.include "{bench.ROOT}/circuits/ota_int.sp"',
+        f'.include "{bench.ROOT}/circuits/bias.sp"',
+        f'.include "{bench.ROOT}/circuits/servo.sp"',
+        "vdd vdd 0 {vdd}",
+        "ven enp 0 {vdd}",
+        "ren enp en 1k",
+    ]
+    for bit, level in enumerate(bench.code_bits(code)):
+        lines += [f"vt{bit} t{bit}p 0 {{vdd*{level}}}", f"rt{bit} t{bit}p trim{bit} 1k"]
+    lines += [
+        "xbias  vdd 0 en vbp vbpc vbn vbnc vref vcm iref1 iref2 bias",
+        "xservo vdd 0 en trim0 trim1 trim2 trim3 trim4 iref1 iref2 vbp vbpc vbn vref vcm servo",
+        "vip inp vcm dc 0 ac 0.5",
+        "vin inn vcm dc 0 ac -0.5",
+        "evcm vcmx 0 vcm 0 1",
+        "xunit ounitp ounitn inp inn vdd 0 vbp vbpc vbn vref vcm ota_int",
+        "vunitp ounitp vcmx 0",
+        "vunitn ounitn vcmx 0",
+    ]
+    for name, _, k, _ in MEMBERS:
+        lines += [
+            f"{name} o{name}p o{name}n inp inn vdd vdd 0 vbp vbpc vbn vbnc vcm ota_gm k={k}",
+            f"v{name}p o{name}p vcmx 0",
+            f"v{name}n o{name}n vcmx 0",
+        ]
+    return "\n".join(lines) + "\n"
+
+
+def family():
+    context = bench.Context()
+    code = bench.forced_code()
+    code = CODE if code is None else code
+    data = context.folder / "family.txt"
+    currents = ["i(vunitp)"] + [f"i(v{member[0]}p)" for member in MEMBERS]
+    control = "\n".join([
+        "save " + " ".join(f"v{name}p#branch" for name in ["unit"] + [member[0] for member in MEMBERS]),
+        "ac dec 20 1e4 4e6",
+        f"wrdata {data} " + " ".join(currents),
+    ])
+    bench.run(context, "family", context.header, fixture(code), control)
+    freq, vectors = measure.read_ac(data, vectors=len(currents))
+    reference, members = vectors[0], vectors[1:]
+
+    values = {"code": code}
+    design = design_ratios()
+    errors, lags = {}, {}
+    for (name, group, _, synthesis), current in zip(MEMBERS, members):
+        ratio, lag = measure.transconductor_figures(freq, current, reference, design[name], F0)
+        values[f"{name[1:]}_gm_ratio"] = ratio
+        values[f"{name[1:]}_lag_mrad"] = lag
+        lags.setdefault(group, []).append(lag)
+        if synthesis is not None:
+            errors.setdefault(group, []).append(abs(ratio - 1) * 100)
+    for group in lags:
+        values[f"{group}_lag_mrad"] = measure.worst(lags[group], "max")
+    for group in errors:
+        values[f"{group}_gm_error_pct"] = measure.worst(errors[group], "max")
+    values["family_gm_error_max_pct"] = measure.worst([values[f"{group}_gm_error_pct"] for group in errors], "max")
+    values["family_lag_max_mrad"] = measure.worst([values[f"{group}_lag_mrad"] for group in lags], "max")
+    bench.report(values)
+
+
+if __name__ == "__main__":
+    bench.main(family)
