@@ -73,15 +73,21 @@ xs32 n31 b   vss rppd w={ws} l=1.5u
 * ------------------------------------------------------------------------------
 * Scaled sizes
 * ------------------------------------------------------------------------------
-* Every device keeps the unit's finger width and so its current density; the
-* finger counts are rounded, and the CMFB takes up what the sinks then miss.
+* Every device keeps the unit's finger width. Below k of about 0.15 rounding
+* each count on its own left the CMFB short of range (design notes), so the
+* CMFB devices are sized first and the fixed sinks take the remainder.
 .param u    = {nt/60}
-.param nfix = {max(1, floor(108*u + 0.5))}
-.param nctl = {max(1, floor(18*u + 0.5))}
 .param ntop = {max(1, floor(96*u + 0.5))}
 .param ncn  = {max(1, floor(80*u + 0.5))}
+* CMFB tails, 2 I_u each at k = 1 and one finger at least
 .param ncf  = {max(1, floor(8*u + 0.5))}
-.param ncd  = {max(1, floor(4*u + 0.5))}
+* diode and controlled sinks in the unit's 1 : 4.5, so the diode is even
+.param ncd  = {2*max(1, floor(ncf/4 + 0.5))}
+.param nctl = {4.5*ncd}
+* Fixed sinks: what the tails and output sources deliver at their low VDS
+* (12/13 of nominal, as at the unit) less the controlled share at balance,
+* 4.5 ncf fixed fingers, so the CMFB balances within half a finger
+.param nfix = {max(1, floor((nt + ntop)*12/13 - 4.5*ncf + 0.5))}
 
 * ------------------------------------------------------------------------------
 * Enable gating of the bias lines
@@ -108,7 +114,9 @@ xin foldp inn sn sn sg13_lv_pmos w={nt*1.5u} l=0.5u ng={nt} as={nt*0.435p} ad={n
 * Folding sinks
 * ------------------------------------------------------------------------------
 * 36 I_u a side at k = 1: 27 fixed from vbn and 9 from the CMFB mirror,
-* whose sinks are 1 um long to keep the CMFB diode's pole high
+* whose sinks are 1 um long to keep the CMFB diode's pole high. With
+* one CMFB tail finger (k < 0.13) the diode and these sinks run at a quarter
+* of the unit's density
 xsfp foldp nb  vss vss sg13_lv_nmos w={nfix*5u} l=2u ng={nfix} as={nfix*1.45p} ad={nfix*1.45p} ps={nfix*10.58u} pd={nfix*10.58u}
 xsfn foldn nb  vss vss sg13_lv_nmos w={nfix*5u} l=2u ng={nfix} as={nfix*1.45p} ad={nfix*1.45p} ps={nfix*10.58u} pd={nfix*10.58u}
 xscp foldp cmi vss vss sg13_lv_nmos w={nctl*5u} l=1u ng={nctl} as={nctl*1.45p} ad={nctl*1.45p} ps={nctl*10.58u} pd={nctl*10.58u}

@@ -194,3 +194,58 @@ ss_hot   1.6487    18.1         6.2            -0.14        6.8
 ss_cold  1.6349    16.2         8.1            -0.25        7.6
 ff_cold  2.4233    19.8         1.8            -0.27        6.0
 ======== ========= ============ ============== ============ ==================
+
+1.17 CMFB range of the small transconductors
+--------------------------------------------
+
+ota_gm rounded each finger count of its core on its own. Below k of about
+0.15 the CMFB diode and the controlled sinks both rounded to one or two
+fingers, so their ratio fell from 4.5 to 2 or 1, while the fixed sinks
+rounded away from what the tails and output sources deliver. Alone, with its
+outputs free, every ota_gm from k = 0.064 to 0.143 had its diode at 0.79 to
+1.00 of the CMFB tail current and its output common mode 61 to 524 mV above
+VCM at tt, ss_hot, ss_cold and ff_cold (code 16, schematic, scratch decks),
+and g_f3 (k = 0.036) sat at 0.24 to 0.31, 33 to 73 mV below.
+In place the integrators hold the resonator nodes, so the small OTAs' excess
+current moved the node instead: every resonator node and the output sat 13 to
+41 mV above VCM.
+
+The CMFB devices are now sized first. The CMFB tails keep one finger at
+least, the diode is an even number of fingers and the controlled sinks are
+4.5 times the diode, and the fixed sinks take what the tails and output
+sources deliver at their low VDS (12/13 of nominal, as at the unit) less the
+controlled share at balance. Below k = 0.13 the diode and the controlled
+sinks run at a quarter of the unit's density. The unit, k = 0.5 and ota_int
+are unchanged. The damping OTA (k = 0.076) now has 8 fixed and 9 controlled
+sink fingers against a diode of 2, where it had 9, 2 and 1.
+
+The table below gives the diode's share of the CMFB tail current and the
+output common mode against VCM (mV) of the same decks, before and after the
+change. The first three rows are ota_gm alone, the last two are the nodes of
+the whole filter in normal mode, whose every OTA sees the same share.
+
+============== ============== ============== ============== ==============
+case           tt             ss_hot         ss_cold        ff_cold
+============== ============== ============== ============== ==============
+k = 0.076      0.85 +95 to    0.80 +104 to   0.96 +114 to   0.79 +61 to
+               0.48 -3        0.44 -19       0.57 +13       0.48 -3
+k = 0.0936     1.00 +404 to   1.00 +358 to   1.00 +490 to   1.00 +301 to
+(g_in, g_f2)   0.59 +22       0.54 +12       0.69 +35       0.58 +16
+k = 0.0358     0.29 -51 to    0.28 -73 to    0.31 -33 to    0.24 -53 to
+(g_f3)         0.45 -11       0.40 -31       0.55 +9        0.47 -5
+BP1 in place   0.61 +27 to    0.58 +27 to    0.66 +30 to    0.58 +16 to
+               0.54 +11       0.51 +4        0.60 +20       0.53 +6
+out in place   0.67 +41 to    0.63 +41 to    0.71 +40 to    0.64 +29 to
+               0.55 +12       0.52 +6        0.61 +20       0.53 +6
+============== ============== ============== ============== ==============
+
+The damping OTA's own CM loop cannot be measured with xia's loop held. With
+xia's sink gates on a source at their operating-point voltage, bp sees
+positive feedback through the two integrators' tails (bp moves lp through
+xib's input pair, and lp moves bp through xia's), and the loop at xd's
+break reads +19 dB at 180 degrees at tt. A hold by a large inductance or
+capacitance gave -91 dB instead, because ngspice then finds the operating
+point by its transient fallback, in which the hold keeps xia's gates near
+0 V. The dampcm bench therefore breaks xd alone with every other loop
+closed, where the loop stays under unity, and judges its gain margin and DC
+loop gain.

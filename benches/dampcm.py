@@ -1,0 +1,115 @@
+# ==============================================================================
+# dampcm.py : common-mode loop of the damping OTA in its biquad
+# ==============================================================================
+
+import math
+import re
+
+import cmfb
+import filter as bench
+import measure
+import resonator
+
+# The loop is broken in xd alone, with every other loop of the biquad closed.
+# It stays under unity at every frequency, because xia holds bp, so its
+# margin is a gain margin. Holding xia's gates still does not give a loop of
+# xd alone: bp then sees positive feedback through the two integrators'
+# tails (bp moves lp through xib's input, and lp moves bp through xia's).
+SWEEP = "dec 20 10 1e10"
+DAMPING = "xd"
+
+
+def damping_cell(biquad_text):
+    """Name of the subcircuit that the biquad's damping OTA instantiates."""
+    body = re.search(r"(?ms)^\.subckt biquad .*?^\.ends biquad", biquad_text)
+    line = body and re.search(rf"(?m)^{DAMPING}\s.*$", body[0])
+    if not line:
+        raise bench.BenchError(f"no {DAMPING} instance in the biquad subcircuit")
+    return [word for word in line[0].split() if "=" not in word][-1]
+
+
+def probed(cell):
+    """The damping OTA's wrapper, from whichever file holds it, with the CMFB break."""
+    for path in sorted((bench.ROOT / "circuits").glob("*.sp")):
+        found = re.search(rf"(?ms)^\.subckt {cell} .*?^\.ends {cell}$", path.read_text())
+        if found:
+            break
+    else:
+        raise bench.BenchError(f"no subcircuit {cell} in circuits/")
+    if " cmc cmc " not in found[0]:
+        raise bench.BenchError(f"{cell} has no joined CMFB (cmc cmc) in {path.name}")
+    head, rest = found[0].replace(" cmc cmc ", " cmo cmi ").split("\n", 1)
+    return f"{head}\n{cmfb.BREAK}{rest}\n"
+
+
+def fixture(code):
+    lines = [
+        f"* code {code}",
+        f'.include "{bench.ROOT}/circuits/bias.sp"',
+        f'.include "{bench.ROOT}/circuits/servo.sp"',
+        "vdd vdd 0 {vdd}",
+        "ven enp 0 {vdd}",
+        "ren enp en 1k",
+    ]
+    for bit, level in enumerate(bench.code_bits(code)):
+        lines += [f"vt{bit} t{bit}p 0 {{vdd*{level}}}", f"rt{bit} t{bit}p trim{bit} 1k"]
+    lines += [
+        "xbias  vdd 0 en vbp vbpc vbn vbnc vref vcm iref1 iref2 bias",
+        "xservo vdd 0 en trim0 trim1 trim2 trim3 trim4 iref1 iref2 vbp vbpc vbn vref vcm servo",
+        "xdut bpp bpn lpp lpn 0 0 0 vdd 0 vbp vbpc vbn vbnc vref vcm biquad",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def control(data):
+    here = f"xdut.{DAMPING}"
+    return "\n".join([
+        "op",
+        "let cm_error_mv = 1000*((v(bpp) + v(bpn))/2 - v(vcm))",
+        "print cm_error_mv",
+        f"alter @v.{here}.vbrk[acmag] = 1",
+        f"ac {SWEEP}",
+        f"wrdata {data}.v v({here}.cmx) v({here}.cmi)",
+        f"alter @v.{here}.vbrk[acmag] = 0",
+        f"alter @i.{here}.ibrk[acmag] = 1",
+        f"ac {SWEEP}",
+        f"wrdata {data}.i v.{here}.vbrk#branch",
+    ])
+
+
+def printed(text, name):
+    found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", text)
+    if len(found) != 1:
+        raise bench.BenchError(f"expected one printed {name}, found {len(found)}")
+    try:
+        value = float(found[0])
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise bench.BenchError(f"{name} = {found[0]!r} is not a finite number")
+    return value
+
+
+def dampcm():
+    context = bench.Context()
+    code = bench.forced_code()
+    if code is None:
+        code = resonator.trim_search(context)
+
+    biquad = (bench.ROOT / "circuits" / "biquad.sp").read_text()
+    data = context.folder / "damping"
+    text = bench.run(context, "dampcm", context.header, fixture(code), control(data),
+                     prelude=probed(damping_cell(biquad)))
+    freq, gain = cmfb.loop_gain(data)
+
+    # gain_margin_db fails first on a loop that is positive feedback at 10 Hz
+    bench.report({
+        "trim_code": code,
+        "damping_cm_gain_margin_db": measure.gain_margin_db(freq, gain),
+        "damping_cm_dc_gain_db": measure.gain_at_db(freq, gain, freq[0]),
+        "damping_cm_error_mv": printed(text, "cm_error_mv"),
+    })
+
+
+if __name__ == "__main__":
+    bench.main(dampcm)
