@@ -32,10 +32,9 @@ xnld   nl  nl  vss vss sg13_lv_nmos w=40u l=2u ng=8 as=11.6p ad=11.6p ps=84.64u 
 * A gain of Gm R = 10 lifts 19 mV to about 190 mV, well above the followers'
 * weak-inversion slope, and divides the offset of everything after it by 10.
 * The gain follows RC over the corners, and the replica below cancels it.
-* k = 0.2 is the smallest that leaves the CMFB of ota_gm its range. At
-* k = 0.1 the rounded fingers give one diode finger against two sinks, at
-* most 1 I_u where the outputs need 1.25 I_u, and ap and an sat near 1.07 V
-* with the followers off.
+* k = 0.2 was chosen while the rounded fingers of ota_gm left its CMFB no
+* range below it (design notes 1.16 and 1.17); ota_gm now keeps the range at
+* every k of the filter, and the preamplifier was left at 0.2.
 xpa    ap  an  inp inn on vdd vss lbp vbpc nl  vbnc tcm ota_gm k=0.2
 * 20 segments of 6.6 kOhm, 133 kOhm across the outputs
 xrd1   ap  d1  vss rppd w=1u l=25.45u
