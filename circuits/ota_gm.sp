@@ -114,9 +114,9 @@ xin foldp inn sn sn sg13_lv_pmos w={nt*1.5u} l=0.5u ng={nt} as={nt*0.435p} ad={n
 * Folding sinks
 * ------------------------------------------------------------------------------
 * 36 I_u a side at k = 1: 27 fixed from vbn and 9 from the CMFB mirror,
-* whose sinks are 1 um long to keep the CMFB diode's pole high. With
-* one CMFB tail finger (k < 0.13) the diode and these sinks run at a quarter
-* of the unit's density
+* whose sinks are 1 um long to keep the CMFB diode's pole high. Below
+* k = 0.19 (one CMFB tail finger) the diode and these sinks run at a quarter
+* of the unit's density, and up to k = 0.44 at a half or three quarters
 xsfp foldp nb  vss vss sg13_lv_nmos w={nfix*5u} l=2u ng={nfix} as={nfix*1.45p} ad={nfix*1.45p} ps={nfix*10.58u} pd={nfix*10.58u}
 xsfn foldn nb  vss vss sg13_lv_nmos w={nfix*5u} l=2u ng={nfix} as={nfix*1.45p} ad={nfix*1.45p} ps={nfix*10.58u} pd={nfix*10.58u}
 xscp foldp cmi vss vss sg13_lv_nmos w={nctl*5u} l=1u ng={nctl} as={nctl*1.45p} ad={nctl*1.45p} ps={nctl*10.58u} pd={nctl*10.58u}

@@ -214,7 +214,7 @@ The CMFB devices are now sized first. The CMFB tails keep one finger at
 least, the diode is an even number of fingers and the controlled sinks are
 4.5 times the diode, and the fixed sinks take what the tails and output
 sources deliver at their low VDS (12/13 of nominal, as at the unit) less the
-controlled share at balance. Below k = 0.13 the diode and the controlled
+controlled share at balance. Below k = 0.19 the diode and the controlled
 sinks run at a quarter of the unit's density. The unit, k = 0.5 and ota_int
 are unchanged. The damping OTA (k = 0.076) now has 8 fixed and 9 controlled
 sink fingers against a diode of 2, where it had 9, 2 and 1.
@@ -249,3 +249,24 @@ point by its transient fallback, in which the hold keeps xia's gates near
 0 V. The dampcm bench therefore breaks xd alone with every other loop
 closed, where the loop stays under unity, and judges its gain margin and DC
 loop gain.
+
+The dampcm bench gives the figures in the table below at each corner's
+trimmed code (signoff sim on the schematic). Before the change it gave
+48.3 dB, -25.1 dB and +16.1 mV at tt and code 16, and the planted sign slip
+(tests/faults/damping_cmfb_sign.patch) stops it at all four corners with
+the loop at 180 degrees at 10 Hz.
+
+======== ==== ================ ================ ===============
+corner   code gain margin (dB) DC loop gain (dB) CM error (mV)
+======== ==== ================ ================ ===============
+tt       16   39.9             -18.0            +10.6
+ss_hot   28   40.2             -16.4            +17.7
+ss_cold  28   43.3             -16.9            +25.4
+ff_cold  2    39.7             -18.2            -2.5
+======== ==== ================ ================ ===============
+
+The extracted biquad (signoff run signoff/denflf_biquad.toml, SIGNOFF PASS)
+gives Q0 = 16.03, 15.30, 15.45 and 16.08 at tt, ss_hot, ss_cold and ff_cold,
+against 15.99, 15.09, 15.29 and 16.08 before. The integrator bench at tt is
+unchanged (63.3 dB, -5.31 mrad), and the oscillator bench at tt gives
+18.4 mV, a start of 2.2 us and a pull of -0.18%.
