@@ -2,6 +2,7 @@
 # family.py : Gm ratio and excess phase of every small transconductor
 # ==============================================================================
 
+import re
 import sys
 
 import filter as bench
@@ -13,35 +14,51 @@ import flf  # noqa: E402
 F0 = bench.F_CENTRE
 CODE = 16
 
-# instance, family, its k in the netlist and its name in the synthesis. The
-# damping OTA is sized on the ac bench for Q0 (kd in biquad.sp), which the Q0
-# figures judge, so its Gm is read against kd and kept out of the Gm row.
+# instance, family and its name in the synthesis. The damping OTA is sized on
+# the ac bench for Q0 (kd in biquad.sp), which the Q0 figures judge, so its Gm
+# is read against kd and kept out of the Gm row.
 MEMBERS = [
-    ("xd", "damping", 0.0760, None),
-    ("xgin", "input", 0.09304, "input g_in"),
-    ("xgc2", "input", 0.14340, "coupling g_c2"),
-    ("xgc3", "input", 0.13152, "coupling g_c3"),
-    ("xgf2", "feedback", 0.10261, "feedback g_f2"),
-    ("xgf3", "feedback", 0.03580, "feedback g_f3"),
-    ("xgs1", "summing", 0.07036, "summing g_s1"),
-    ("xgs2", "summing", 0.06355, "summing g_s2"),
-    ("xgs3", "summing", 0.46675, "summing g_s3"),
-    ("xg0", "summing", 0.41520, "load g_0"),
+    ("xd", "damping", None),
+    ("xgin", "input", "input g_in"),
+    ("xgc2", "input", "coupling g_c2"),
+    ("xgc3", "input", "coupling g_c3"),
+    ("xgf2", "feedback", "feedback g_f2"),
+    ("xgf3", "feedback", "feedback g_f3"),
+    ("xgs1", "summing", "summing g_s1"),
+    ("xgs2", "summing", "summing g_s2"),
+    ("xgs3", "summing", "summing g_s3"),
+    ("xg0", "summing", "load g_0"),
 ]
 
 
-def design_ratios():
+def netlist_ratios():
+    """k of every member as placed in denflf.sp, and kd of biquad.sp."""
+    found = {}
+    top = (bench.ROOT / "circuits" / "denflf.sp").read_text()
+    for name, _, _ in MEMBERS[1:]:
+        match = re.search(rf"(?m)^{name} .* ota_gm k=([0-9.]+)\s*$", top)
+        if match is None:
+            raise bench.BenchError(f"no ota_gm instance {name} with a numeric k in circuits/denflf.sp")
+        found[name] = float(match[1])
+    match = re.search(r"(?m)^\.subckt biquad .*\bkd=([0-9.]+)", (bench.ROOT / "circuits" / "biquad.sp").read_text())
+    if match is None:
+        raise bench.BenchError("no kd on the biquad subcircuit line in circuits/biquad.sp")
+    found["xd"] = float(match[1])
+    return found
+
+
+def design_ratios(placed):
     """Each member's Gm over the integrator's, from the synthesis."""
     gm = dict(flf.transconductances(flf.synthesize()))
-    return {name: (k if synthesis is None else abs(gm[synthesis]) / gm["integrator"])
-            for name, _, k, synthesis in MEMBERS}
+    return {name: (placed[name] if synthesis is None else abs(gm[synthesis]) / gm["integrator"])
+            for name, _, synthesis in MEMBERS}
 
 
 # Every output is held at a buffered copy of vcm by a 0 V source that reads
 # its short-circuit current; tied to vcm itself they would load the VCM
 # replica with the OTAs' common-mode currents. The reference is the
 # integrator, whose Gm every ratio is designed against.
-def fixture(code):
+def fixture(code, placed):
     lines = [
         f"* code {code}",
         f'.include "{bench.ROOT}/circuits/ota_int.sp"',
@@ -63,9 +80,9 @@ def fixture(code):
         "vunitp ounitp vcmx 0",
         "vunitn ounitn vcmx 0",
     ]
-    for name, _, k, _ in MEMBERS:
+    for name, _, _ in MEMBERS:
         lines += [
-            f"{name} o{name}p o{name}n inp inn vdd vdd 0 vbp vbpc vbn vbnc vcm ota_gm k={k}",
+            f"{name} o{name}p o{name}n inp inn vdd vdd 0 vbp vbpc vbn vbnc vcm ota_gm k={placed[name]}",
             f"v{name}p o{name}p vcmx 0",
             f"v{name}n o{name}n vcmx 0",
         ]
@@ -83,14 +100,15 @@ def family():
         "ac dec 20 1e4 4e6",
         f"wrdata {data} " + " ".join(currents),
     ])
-    bench.run(context, "family", context.header, fixture(code), control)
+    placed = netlist_ratios()
+    bench.run(context, "family", context.header, fixture(code, placed), control)
     freq, vectors = measure.read_ac(data, vectors=len(currents))
     reference, members = vectors[0], vectors[1:]
 
     values = {"code": code}
-    design = design_ratios()
+    design = design_ratios(placed)
     errors, lags = {}, {}
-    for (name, group, _, synthesis), current in zip(MEMBERS, members):
+    for (name, group, synthesis), current in zip(MEMBERS, members):
         ratio, lag = measure.transconductor_figures(freq, current, reference, design[name], F0)
         values[f"{name[1:]}_gm_ratio"] = ratio
         values[f"{name[1:]}_lag_mrad"] = lag
