@@ -81,13 +81,19 @@ def trim_search(context):
 def resonator():
     context = bench.Context()
     code = bench.forced_code()
+    centre = bench.F_CENTRE
     if code is None:
         code = trim_search(context)
+    else:
+        # a forced code of the crossing runs puts f0 up to 25% off the
+        # target, so the window is centred on the schematic's f0 there
+        centre = response(context, "centre", context.header, code, "dec 100 1.0e6 4.0e6",
+                          netlist=bench.ROOT / "circuits" / "biquad.sp")[0]
     # On the extracted biquad an AC point costs seconds, so the Q sweep is
-    # linear over +-10% of the target: 0.125% steps put about 50 points
+    # linear over +-10% of the centre: 0.125% steps put about 50 points
     # inside the 6.4% bandwidth of Q0 = 15.7.
     f0, q0 = response(context, "resonance", context.header, code,
-                      f"lin 161 {0.9 * bench.F_CENTRE:.6g} {1.1 * bench.F_CENTRE:.6g}")
+                      f"lin 161 {0.9 * centre:.6g} {1.1 * centre:.6g}")
     bench.report({"trim_code": code, "f0_mhz": f0 / 1e6, "q0": q0})
 
 

@@ -12,6 +12,8 @@ from concurrent.futures import ThreadPoolExecutor
 from datetime import datetime, timezone
 from pathlib import Path
 
+import results
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "design/crossings.toml"
 CORNERS = ("x_ff_hot_low", "x_ss_bcs", "x_ff_wcs")
@@ -44,13 +46,14 @@ def run(bench, corner, code):
     if found is None or "=" not in found[1]:
         reason = found[1] if found else (text.strip().splitlines() or ["no output"])[-1]
         return tag, None, reason
-    values = {}
-    for item in found[1].split(", "):
-        name, _, value = item.partition("=")
-        try:
-            values[name.strip()] = float(value)
-        except ValueError:
-            return tag, None, f"unparsed figure {item!r}"
+    # The summary line shortens long lists and prints a repeated figure as a
+    # range, so the figures are read from the bench's own log.
+    shown = next(figures for name, _, figures in RUNS if name == bench)
+    printed = results.bench_figures(ROOT / "build" / "crossings" / tag / "spec")
+    values = {name: value for (where_bench, where, name), value in printed.items()
+              if where_bench == bench and where == corner and name in shown}
+    if not values:
+        return tag, None, f"no figure of {', '.join(shown)} in the bench's log"
     return tag, values, ""
 
 
