@@ -4,21 +4,30 @@
 
 import math
 import re
+import sys
+
+import numpy as np
 
 import filter as bench
 import measure
 
-# The cells' wrappers are read from their files and given a break between the
-# CMFB amplifier and the sinks it drives: an inductor that is a short at DC
-# and can be opened for AC (to hold a loop still), a 0 V source for the
-# voltage injection and a current source for the current injection.
-# ngspice keeps the first definition of a subcircuit, so these stand in for
-# the cells' own wrappers while the transistors still come from the cells.
-# The loop gain is Middlebrook's general one, because the sinks' gate
-# capacitance is not a high impedance at the crossover.
+# The cells' wrappers are read from their files and given two RF ports at
+# the join of the CMFB amplifier (cmo) and the sinks it drives (cmi): a
+# series port in the line and a shunt port from the sinks' gates through
+# 10 GOhm to ground. ngspice keeps the first definition of a subcircuit, so
+# these stand in for the cells' own wrappers while the transistors still
+# come from the cells. A port with portnum 0 is a plain 0 V source, so the
+# wrappers not probed in a run keep the circuit as built (the shunt branch
+# draws under 0.1 nA). The ports' references do the same for those probed.
 WRAPPERS = {"ota_gm": "ota_gm.sp", "ota_int": "ota_int.sp"}
-BREAK = "lbrk cmo cmx 1e-12\nvbrk cmx cmi dc 0 ac 0\nibrk 0 cmi dc 0 ac 0\n"
-OPEN_HENRY = 1e3
+SERIES_OHM, SHUNT_OHM, GUARD_OHM = 1.0, 1e10, 1e10
+BREAK = (f"vbrk cmo cmi dc 0 ac 0 portnum=0 z0={SERIES_OHM:g}\n"
+         f"vinj cmi cminj dc 0 ac 0 portnum=0 z0={SHUNT_OHM:g}\n"
+         f"rinj cminj 0 {GUARD_OHM:g}\n")
+
+# The sweep starts at 10 Hz, under every loop's dominant pole, so that each
+# loop is seen as negative feedback at its lowest point.
+SWEEP = "sp dec 20 10 1e10"
 
 
 def probed_wrappers():
@@ -34,92 +43,172 @@ def probed_wrappers():
     return "\n".join(text) + "\n"
 
 
+# ------------------------------------------------------------------------------
+# Loops
+# ------------------------------------------------------------------------------
+
 # transconductors driving each node, by instance in denflf
 NODES = {
     "bp1": ["xb1.xia", "xb1.xd", "xgin", "xgf2", "xgf3"],
     "lp1": ["xb1.xib"],
     "bp2": ["xb2.xia", "xb2.xd", "xgc2"],
+    "lp2": ["xb2.xib"],
     "bp3": ["xb3.xia", "xb3.xd", "xgc3"],
+    "lp3": ["xb3.xib"],
     "out": ["xgs1", "xgs2", "xgs3", "xg0"],
 }
-# second review, case 4: every OTA on a resonator node belongs to a group
 FAMILIES = {
-    "integrator": ["xb1.xia", "xb1.xib"],
+    "integrator": ["xb1.xia", "xb1.xib", "xb2.xia", "xb2.xib", "xb3.xia", "xb3.xib"],
     "damping": ["xb1.xd", "xb2.xd", "xb3.xd"],
     "input": ["xgin", "xgc2", "xgc3"],
     "feedback": ["xgf2", "xgf3"],
     "summing": ["xgs1", "xgs2", "xgs3", "xg0"],
 }
-# In test mode biquad 1 oscillates, so there is no operating point to take
-# the loop gains about, and the test damping has no CMFB of its own. On bp1
-# test mode leaves the integrator and the damping OTA as the node's only
-# loops (g_in, g_f2 and g_f3 are off), which is the "alone" case below: the
-# other loops on the node are held still by opening their breaks.
-ALONE = {"xb1.xia", "xb1.xd"}
+# One SP analysis a deck, because ngspice stops on a second one, and at most
+# eight ports a deck, because its S matrix takes seconds a frequency point
+# above that. A deck holds the shunt ports of a whole node, so that the
+# node's other loops can be held, and the series ports of the loops it
+# measures.
+GROUPS = [
+    {"series": ["xb1.xia", "xb1.xd"], "shunt": NODES["bp1"]},
+    {"series": ["xgin", "xgf2", "xgf3"], "shunt": NODES["bp1"]},
+    {"series": NODES["bp2"], "shunt": NODES["bp2"]},
+    {"series": NODES["bp3"], "shunt": NODES["bp3"]},
+    {"series": NODES["out"], "shunt": NODES["out"]},
+    {"series": ["xb1.xib", "xb2.xib", "xb3.xib"], "shunt": ["xb1.xib", "xb2.xib", "xb3.xib"]},
+]
 
 
 def node_of(instance):
     return next(node for node, drivers in NODES.items() if instance in drivers)
 
 
-def case_control(instance, case, data):
-    """Break one loop; for the loop alone, hold the node's other loops still."""
-    lines = []
+def ports_of(group):
+    return [(instance, "vbrk") for instance in group["series"]] + [(instance, "vinj") for instance in group["shunt"]]
+
+
+def loop_gains(hybrid, group, instance):
+    """The loop alone (the node's other loops held) and combined (closed).
+
+    A held loop has its sinks' gates shorted to ground in AC, which fixes
+    their current at the operating point; the operating point itself is
+    never touched, because the hold is applied to the port data.
+    """
+    ports = ports_of(group)
     others = [other for other in NODES[node_of(instance)] if other != instance]
-    if case == "alone":
-        lines += [f"alter @l.xdut.{other}.lbrk[inductance] = {OPEN_HENRY}" for other in others]
-    here = f"xdut.{instance}"
-    lines += [
-        f"alter @v.{here}.vbrk[acmag] = 1",
-        "ac dec 20 1e4 1e10",
-        f"wrdata {data}.v v({here}.cmx) v({here}.cmi)",
-        f"alter @v.{here}.vbrk[acmag] = 0",
-        f"alter @i.{here}.ibrk[acmag] = 1",
-        "ac dec 20 1e4 1e10",
-        f"wrdata {data}.i v.{here}.vbrk#branch",
-        f"alter @i.{here}.ibrk[acmag] = 0",
-    ]
-    if case == "alone":
-        lines += [f"alter @l.xdut.{other}.lbrk[inductance] = 1e-12" for other in others]
+    series, shunt = ports.index((instance, "vbrk")), ports.index((instance, "vinj"))
+    held = [ports.index((other, "vinj")) for other in others]
+    alone = measure.port_loop_gain(hybrid, series, shunt, held=held)
+    combined = measure.port_loop_gain(hybrid, series, shunt)
+    return alone, combined
+
+
+# ------------------------------------------------------------------------------
+# SP decks
+# ------------------------------------------------------------------------------
+
+def sp_control(group, stem):
+    ports = ports_of(group)
+    lines = [f"alter @v.xdut.{instance}.{source}[portnum] = {number}"
+             for number, (instance, source) in enumerate(ports, 1)]
+    # full precision: a series port's S is within 1e-9 of 1 at low frequency
+    lines += ["set numdgt=16", SWEEP]
+    for row in range(1, len(ports) + 1):
+        lines.append(f"wrdata {stem}_row{row}.txt " + " ".join(f"S_{row}_{column}"
+                                                               for column in range(1, len(ports) + 1)))
     return lines
 
 
-def loop_gain(data):
-    """Middlebrook's loop gain from the voltage and the current injection."""
-    freq, (returned, forward) = measure.read_ac(f"{data}.v", vectors=2)
-    freq_i, (through,) = measure.read_ac(f"{data}.i", vectors=1)
-    if not (len(freq_i) == len(freq) and all(freq_i == freq)):
-        raise bench.BenchError(f"{data}: the two injections have different frequency points")
-    return freq, measure.middlebrook(returned, forward, through)
+def read_s(stem, count):
+    rows = []
+    freq = None
+    for row in range(1, count + 1):
+        found, vectors = measure.read_ac(f"{stem}_row{row}.txt", vectors=count)
+        if freq is not None and not np.array_equal(found, freq):
+            raise bench.BenchError(f"{stem}: S row {row} has other frequency points than row 1")
+        freq = found
+        rows.append(np.stack(vectors, axis=-1))
+    return freq, np.stack(rows, axis=1)
+
+
+def hybrid_of(group, s):
+    """Hybrid of a deck's ports, each shunt port seen at the sinks' gates."""
+    ports = ports_of(group)
+    shunt = np.array([source == "vinj" for _, source in ports])
+    z0 = np.where(shunt, SHUNT_OHM, SERIES_OHM)
+    hybrid = measure.port_hybrid(s, z0, ~shunt)
+    # the guard resistor is in series with each shunt port
+    for index in np.flatnonzero(shunt):
+        hybrid[:, index, index] -= GUARD_OHM
+    return hybrid
+
+
+def measure_group(context, code, number, group):
+    stem = context.folder / f"cmfb{number}"
+    bench.run(context, f"cmfb{number}", context.header, bench.fixture(code, source="idle"),
+              "\n".join(sp_control(group, stem)), minutes=20, prelude=probed_wrappers())
+    freq, s = read_s(stem, len(ports_of(group)))
+    hybrid = hybrid_of(group, s)
+    return freq, {instance: loop_gains(hybrid, group, instance) for instance in group["series"]}
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def db(value):
+    return 20 * math.log10(value)
 
 
 def cmfb():
     context = bench.Context()
-    code, _ = bench.trim_search(context)
-    margins = {}
-    cases, control = [], []
-    for family, instances in FAMILIES.items():
-        for instance in instances:
-            for case in ["combined"] + ["alone"] * (instance in ALONE):
-                name = f"{family}_{instance.replace('.', '_')}_{case}"
-                data = context.folder / name
-                cases.append((family, name, data))
-                control += case_control(instance, case, data)
-    bench.run(context, "cmfb", context.header, bench.fixture(code, source="idle"), "\n".join(control),
-              minutes=120, prelude=probed_wrappers())
-    for family, name, data in cases:
-        freq, gain = loop_gain(data)
-        # a loop held below unity by the node's other loops has no crossing
-        if abs(gain).max() < 1:
-            print(f"note: {name} stays below unity gain ({20 * math.log10(abs(gain).max()):.1f} dB peak)")
-            continue
-        margins[name] = (family, measure.phase_margin_deg(freq, gain))
+    code = bench.forced_code()
+    if code is None:
+        code, _ = bench.trim_search(context)
+    freq, loops = None, {}
+    for number, group in enumerate(GROUPS, 1):
+        found, measured = measure_group(context, code, number, group)
+        if freq is not None and not np.array_equal(found, freq):
+            raise bench.BenchError(f"deck {number} has other frequency points than deck 1")
+        freq = found
+        loops |= measured
 
+    # Each member's figure is the lowest margin of its loop alone and of its
+    # loop with the node's other loops closed. The loop alone is the OTA's
+    # own stability, and it must cross unity. The combined loop is the
+    # return ratio the node really has; where the integrator holds the node
+    # it stays under unity, so it can't oscillate by itself and gives no
+    # margin, only a note with its peak.
     values = {"trim_code": code}
-    values |= {f"{name}_pm_deg": margin for name, (_, margin) in margins.items()}
-    for family in FAMILIES:
-        values[f"{family}_pm_deg"] = measure.worst([m for f, m in margins.values() if f == family], "min")
+    missing = []
+    for family, members in FAMILIES.items():
+        margins = []
+        for instance in members:
+            name = f"{family}_{instance.replace('.', '_')}"
+            alone, combined = loops[instance]
+            alone_db = db(abs(alone[0]))
+            try:
+                margin, alone_margin, combined_margin, peak = measure.cmfb_margin(freq, alone, combined)
+            except measure.MeasureError as error:
+                crossings = ", ".join(f"{phase:.1f} deg at {crossing / 1e6:.3g} MHz"
+                                      for crossing, phase in measure.unity_crossings(freq, alone))
+                print(f"error: {name}: {error} (alone {alone_db:.1f} dB and "
+                      f"{math.degrees(np.angle(alone[0])):.1f} deg at {freq[0]:g} Hz, "
+                      f"unity at {crossings or 'no frequency'})", file=sys.stderr)
+                missing.append(family)
+                continue
+            values[f"{name}_alone_pm_deg"] = alone_margin
+            if combined_margin is None:
+                print(f"note: {name} combined stays under unity gain ({peak:.1f} dB peak)")
+            else:
+                values[f"{name}_combined_pm_deg"] = combined_margin
+            margins.append(margin)
+        if family not in missing:
+            values[f"{family}_pm_deg"] = measure.worst(margins, "min")
     bench.report(values)
+    if missing:
+        raise bench.BenchError(f"no figure for {', '.join(sorted(set(missing)))}: a member's loop alone "
+                               "does not cross unity gain")
 
 
 if __name__ == "__main__":

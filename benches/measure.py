@@ -520,6 +520,137 @@ def middlebrook(returned, forward, through):
     return (voltage * current - 1) / (voltage + current + 2)
 
 
+def port_hybrid(s, z0, voltage):
+    """Hybrid matrices of an N-port from its S matrices.
+
+    s holds one N x N matrix a frequency, in ngspice's waves on the real
+    references z0, with the port current flowing into the network at the
+    port's + node. A port marked in voltage is driven by its voltage and
+    gives its current; the others are driven by their current and give their
+    voltage. With the voltage ports shorted and the current ports open the
+    hybrid describes the circuit as built, so the ports can stay in place
+    without moving the operating point.
+    """
+    try:
+        s = np.asarray(s, dtype=complex)
+        z0 = np.asarray(z0, dtype=float)
+        voltage = np.asarray(voltage, dtype=bool)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"port data are not numeric: {error}") from None
+    if s.ndim != 3 or s.shape[1] != s.shape[2] or s.shape[0] < 3:
+        raise MeasureError(f"S has shape {s.shape}, expected (frequencies >= 3, N, N)")
+    size = s.shape[1]
+    if z0.shape != (size,) or voltage.shape != (size,):
+        raise MeasureError(f"{size} ports need {size} references and {size} port kinds")
+    if not (np.all(np.isfinite(s)) and np.all(np.isfinite(z0))):
+        raise MeasureError("port data hold non-finite values")
+    if np.any(z0 <= 0):
+        raise MeasureError("every port reference must be positive")
+
+    # v = sqrt(z0) (a + b) and i = (a - b) / sqrt(z0), with b = S a
+    root = np.sqrt(z0)[None, :, None]
+    unit = np.eye(size)
+    volts = root * (unit + s)
+    amps = (unit - s) / root
+    given = np.where(voltage[None, :, None], volts, amps)
+    found = np.where(voltage[None, :, None], amps, volts)
+    try:
+        return np.linalg.solve(given.transpose(0, 2, 1), found.transpose(0, 2, 1)).transpose(0, 2, 1)
+    except np.linalg.LinAlgError:
+        raise MeasureError("the port excitations are singular at some frequency") from None
+
+
+def port_loop_gain(hybrid, series, shunt, held=()):
+    """Middlebrook's loop gain at a break made of a series and a shunt port.
+
+    The series port sits in the loop with its + node on the driving side and
+    is a voltage port of the hybrid; the shunt port injects current into the
+    driven side from ground and is a current port. Current ports in held are
+    shorted, which holds those nodes at their operating point (an ideal AC
+    short to ground that the operating point never sees); every other port
+    keeps the circuit as built.
+    """
+    try:
+        hybrid = np.asarray(hybrid, dtype=complex)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"hybrid is not numeric: {error}") from None
+    if hybrid.ndim != 3 or hybrid.shape[1] != hybrid.shape[2]:
+        raise MeasureError(f"hybrid has shape {hybrid.shape}, expected (frequencies, N, N)")
+    size = hybrid.shape[1]
+    ports = [series, shunt, *held]
+    if not all(isinstance(port, (int, np.integer)) and 0 <= port < size for port in ports):
+        raise MeasureError(f"ports {ports} are not all indices below {size}")
+    if len(set(ports)) != len(ports):
+        raise MeasureError(f"ports {ports} repeat")
+
+    outer, inner = [series, shunt], list(held)
+    reduced = hybrid[:, outer][:, :, outer]
+    if inner:
+        try:
+            reduced = reduced - hybrid[:, outer][:, :, inner] @ np.linalg.solve(
+                hybrid[:, inner][:, :, inner], hybrid[:, inner][:, :, outer])
+        except np.linalg.LinAlgError:
+            raise MeasureError("the held ports are singular at some frequency") from None
+
+    # voltage injection: driven side h21, driving side 1 + h21; current
+    # injection: -h12 through the series port from the driving side
+    forward = reduced[:, 1, 0]
+    return middlebrook(1 + forward, forward, -reduced[:, 0, 1])
+
+
+def unity_crossings(freq, loop_gain):
+    """Frequency and phase in degrees at every crossing of |T| = 1.
+
+    The phase is unwrapped from the lowest frequency, where it is taken in
+    -270 to 90 degrees. No sign is checked, so a loop whose open-loop
+    plant has a right-half-plane pole can be described; it gives no margin.
+    """
+    freq = _axis(freq, "frequency")
+    if freq[0] <= 0:
+        raise MeasureError("frequency must be positive")
+    loop_gain = _values(loop_gain, freq, "loop gain")
+    if not np.iscomplexobj(loop_gain):
+        raise MeasureError("loop gain must be complex")
+    db = _db(loop_gain)
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    phase -= 360 * math.ceil((phase[0] - 90) / 360)
+    above = db >= 0
+    crossings = []
+    for index in np.flatnonzero(above[1:] != above[:-1]):
+        x = np.log(freq[index:index + 2])
+        rising = db[index] < db[index + 1]
+        crossing = np.interp(0.0, sorted(db[index:index + 2]), x if rising else x[::-1])
+        crossings.append((float(math.exp(crossing)), float(np.interp(crossing, x, phase[index:index + 2]))))
+    return crossings
+
+
+def unity_margins(freq, loop_gain):
+    """180 plus the phase at every crossing of |T| = 1, in frequency order."""
+    _loop(freq, loop_gain)
+    return [180 + phase for _, phase in unity_crossings(freq, loop_gain)]
+
+
+def cmfb_margin(freq, alone, combined):
+    """Phase margin of one common-mode loop on a node that several loops share.
+
+    alone is the loop with the node's other loops held and combined with
+    them closed. The figure is the lowest margin at any unity crossing of
+    either. The loop alone must start above unity and cross, or the OTA has
+    no working loop of its own; a combined loop that stays under unity has no margin to give, and
+    its peak in dB is returned instead of a crossing.
+    """
+    alone_margins = unity_margins(freq, alone)
+    if abs(np.asarray(alone)[0]) < 1:
+        raise MeasureError("the loop alone starts under unity gain, so its CMFB does not hold the node")
+    if not alone_margins:
+        raise MeasureError("the loop alone never crosses unity gain")
+    combined_margins = unity_margins(freq, combined)
+    peak = float(_db(np.asarray(combined)).max())
+    if combined_margins:
+        return min(alone_margins + combined_margins), min(alone_margins), min(combined_margins), peak
+    return min(alone_margins), min(alone_margins), None, peak
+
+
 def phase_margin_deg(freq, loop_gain):
     """180 plus the phase where |T| first falls through 1.
 

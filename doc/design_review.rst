@@ -93,10 +93,12 @@ The table below holds one row for each finding.
    * - DR-10
      - Several CMFB loops share each resonator node.
      - medium
-     - Each family's figure is the lower of the loop alone (the node's other
-       CMFB loops held still by an inductor that is a short at DC and open
-       for AC, so the node keeps its load) and the loop with every other loop
-       closed, in both modes, at the corner's trimmed code.
+     - Each member's figure is the lower of its loop alone (the node's other
+       CMFB loops held by shorting their sinks' gates in AC, so the node
+       keeps its load) and its loop with every other loop closed wherever
+       that one crosses unity, at the corner's trimmed code; the family
+       takes the lowest member. Test mode is not simulated (design notes
+       1.15).
      - benches/cmfb.py.
    * - DR-11
      - The counter's reset depends on clk_ref, and the run ends before done.

@@ -511,6 +511,160 @@ def test_middlebrook_missing_file_raises():
 
 
 # ------------------------------------------------------------------------------
+# Loop gains from port data: two loops on one node
+# ------------------------------------------------------------------------------
+
+PORT_Z0 = np.array([1, 1e10, 1, 1e10])
+PORT_VOLTAGE = np.array([True, False, True, False])
+
+
+def port_loops(freq):
+    """Loops alone of loop_ports.cir: Tj = aj mj (Rcj || Ccj + Cgj) / Yn."""
+    s = 2j * np.pi * freq
+    node = 1 / 100e3 + s * 10e-12
+    first = 1e-3 * 1e-3 / (1 / 10e3 + s * 3e-12) / node
+    second = 0.5e-3 * 3e-3 / (1 / 20e3 + s * 1.5e-12) / node
+    return first, second
+
+
+def port_case():
+    freq, vectors = m.read_ac(CASES / "loop_ports.txt", vectors=16)
+    return freq, np.stack(vectors, axis=-1).reshape(freq.size, 4, 4)
+
+
+def test_port_loops_alone_and_combined():
+    freq, s = port_case()
+    hybrid = m.port_hybrid(s, PORT_Z0, PORT_VOLTAGE)
+    first, second = port_loops(freq)
+    assert np.allclose(m.port_loop_gain(hybrid, 0, 1, held=[3]), first, rtol=1e-5)
+    assert np.allclose(m.port_loop_gain(hybrid, 2, 3, held=[1]), second, rtol=1e-5)
+    assert np.allclose(m.port_loop_gain(hybrid, 0, 1), first / (1 + second), rtol=1e-5)
+    assert np.allclose(m.port_loop_gain(hybrid, 2, 3), second / (1 + first), rtol=1e-5)
+    # 60 dB alone, a third of unity with the stronger loop closed
+    assert abs(m.port_loop_gain(hybrid, 0, 1, held=[3])[0]) == pytest.approx(1000, rel=1e-4)
+    assert abs(m.port_loop_gain(hybrid, 0, 1)[0]) == pytest.approx(1000 / 3001, rel=1e-4)
+
+
+def test_port_loops_swapped_ports_are_wrong():
+    freq, s = port_case()
+    first, _ = port_loops(freq)
+    # series and shunt kinds swapped in the hybrid
+    swapped = m.port_hybrid(s, PORT_Z0, ~PORT_VOLTAGE)
+    assert not np.allclose(m.port_loop_gain(swapped, 0, 1, held=[3]), first, rtol=0.1)
+
+
+def test_port_hybrid_known_two_port():
+    # resistive T: 100 Ohm shunt between two 50 Ohm arms
+    z = np.array([[150.0, 100.0], [100.0, 150.0]])
+    z0 = np.array([50.0, 2000.0])
+    root = np.diag(np.sqrt(z0))
+    normal = np.linalg.inv(root) @ z @ np.linalg.inv(root)
+    s = (normal - np.eye(2)) @ np.linalg.inv(normal + np.eye(2))
+    stack = np.repeat(s[None], 3, axis=0)
+    assert np.allclose(m.port_hybrid(stack, z0, [False, False])[0], z)
+    assert np.allclose(m.port_hybrid(stack, z0, [True, True])[0], np.linalg.inv(z))
+    # port 1 shorted: i1 = -v2 ... from v1 = 0, so h = [[1/150, -100/150], [100/150, 150 - 100**2/150]]
+    mixed = m.port_hybrid(stack, z0, [True, False])[0]
+    assert np.allclose(mixed, [[1 / 150, -100 / 150], [100 / 150, 150 - 100**2 / 150]])
+
+
+@pytest.mark.parametrize("change", ["shape", "nan", "z0", "kinds"])
+def test_port_hybrid_garbled_raises(change):
+    _, s = port_case()
+    z0, voltage = PORT_Z0.copy(), PORT_VOLTAGE.copy()
+    if change == "shape":
+        s = s[:, :3, :]
+    elif change == "nan":
+        s = s.copy()
+        s[5, 1, 2] = np.nan
+    elif change == "z0":
+        z0[2] = 0
+    else:
+        voltage = voltage[:3]
+    with pytest.raises(MeasureError):
+        m.port_hybrid(s, z0, voltage)
+
+
+@pytest.mark.parametrize("series, shunt, held", [(0, 1, [1]), (0, 4, []), (0, 1, [3, 3])])
+def test_port_loop_gain_bad_ports_raise(series, shunt, held):
+    _, s = port_case()
+    hybrid = m.port_hybrid(s, PORT_Z0, PORT_VOLTAGE)
+    with pytest.raises(MeasureError):
+        m.port_loop_gain(hybrid, series, shunt, held)
+
+
+def test_port_case_missing_file_raises():
+    with pytest.raises(MeasureError):
+        m.read_ac(CASES / "loop_ports_missing.txt", vectors=16)
+
+
+# ------------------------------------------------------------------------------
+# Margins of loops that share a node
+# ------------------------------------------------------------------------------
+
+def test_unity_margins_every_crossing():
+    # a one-pole loop with a resonance that lifts it back over unity
+    s = 2j * np.pi * LOOP_F
+    w = 2 * np.pi * 1e8
+    h = poles(LOOP_F, 1000, 1e4) * (1 + 0.5 * w * w / (s * s + 0.02 * w * s + w * w))
+    margins = m.unity_margins(LOOP_F, h)
+    assert len(margins) == 3
+    assert margins[0] == pytest.approx(90.0, abs=0.5)
+    assert min(margins) < 60
+
+
+def test_unity_margins_one_crossing_matches_phase_margin():
+    h = poles(LOOP_F, 1000, 1e5, 5e6)
+    assert m.unity_margins(LOOP_F, h) == [pytest.approx(m.phase_margin_deg(LOOP_F, h), abs=1e-9)]
+
+
+def test_unity_crossings_inverted_loop():
+    # -K / (1 - s/p): an open-loop plant with a right-half-plane pole, which
+    # crosses where (f/p)^2 = K^2 - 1 with the phase risen from -180 degrees
+    s = 2j * np.pi * LOOP_F
+    h = -30 / (1 - s / (2 * np.pi * 1e5))
+    (crossing, phase), = m.unity_crossings(LOOP_F, h)
+    assert crossing == pytest.approx(1e5 * math.sqrt(899), rel=1e-3)
+    assert phase == pytest.approx(-180 + math.degrees(math.atan(math.sqrt(899))), abs=0.05)
+    with pytest.raises(MeasureError):
+        m.unity_margins(LOOP_F, h)
+
+
+def test_unity_crossings_garbled_raises():
+    with pytest.raises(MeasureError):
+        m.unity_crossings(LOOP_F[:-1], poles(LOOP_F, 1000, 1e5))
+    with pytest.raises(MeasureError):
+        m.unity_crossings(LOOP_F, np.abs(poles(LOOP_F, 1000, 1e5)))
+
+
+def test_cmfb_margin_lower_of_alone_and_combined():
+    low, high = poles(LOOP_F, 1000, 1e5, 5e6), poles(LOOP_F, 1000, 1e5, 50e6)
+    low_margin, high_margin = m.phase_margin_deg(LOOP_F, low), m.phase_margin_deg(LOOP_F, high)
+    assert low_margin < high_margin - 20
+    assert m.cmfb_margin(LOOP_F, low, high)[0] == pytest.approx(low_margin)
+    assert m.cmfb_margin(LOOP_F, high, low)[0] == pytest.approx(low_margin)
+    assert m.cmfb_margin(LOOP_F, high, low)[1:3] == (pytest.approx(high_margin), pytest.approx(low_margin))
+
+
+def test_cmfb_margin_combined_under_unity_is_a_note():
+    alone, combined = poles(LOOP_F, 1000, 1e5, 50e6), poles(LOOP_F, 0.1, 1e7)
+    margin, alone_margin, combined_margin, peak = m.cmfb_margin(LOOP_F, alone, combined)
+    assert margin == alone_margin == pytest.approx(m.phase_margin_deg(LOOP_F, alone))
+    assert combined_margin is None
+    assert peak == pytest.approx(-20.0, abs=0.01)
+
+
+@pytest.mark.parametrize("alone", [
+    poles(LOOP_F, 0.5, 1e5),
+    poles(LOOP_F, 0.5, 1e5) + 0.6 * poles(LOOP_F, 1000, 1e3) * (LOOP_F > 1e6),
+    -poles(LOOP_F, 1000, 1e5, 5e6),
+])
+def test_cmfb_margin_loop_alone_without_crossing_raises(alone):
+    with pytest.raises(MeasureError):
+        m.cmfb_margin(LOOP_F, alone, poles(LOOP_F, 0.1, 1e7))
+
+
+# ------------------------------------------------------------------------------
 # Start-up against the designed value
 # ------------------------------------------------------------------------------
 
