@@ -160,6 +160,19 @@ def db(value):
     return 20 * math.log10(value)
 
 
+def report_combined(values, name, freq, combined):
+    """The combined loop of a member that has no figure, for the record."""
+    try:
+        margins = measure.unity_margins(freq, combined)
+    except measure.MeasureError as error:
+        print(f"error: {name} combined: {error}", file=sys.stderr)
+        return
+    if margins:
+        values[f"{name}_combined_pm_deg"] = min(margins)
+    else:
+        print(f"note: {name} combined stays under unity gain ({db(abs(combined).max()):.1f} dB peak)")
+
+
 def cmfb():
     context = bench.Context()
     code = bench.forced_code()
@@ -174,11 +187,13 @@ def cmfb():
         loops |= measured
 
     # Each member's figure is the lowest margin of its loop alone and of its
-    # loop with the node's other loops closed. The loop alone is the OTA's
-    # own stability, and it must cross unity. The combined loop is the
-    # return ratio the node really has; where the integrator holds the node
-    # it stays under unity, so it can't oscillate by itself and gives no
-    # margin, only a note with its peak.
+    # loop with the node's other loops closed. The loop alone must be
+    # negative feedback above unity at 10 Hz and cross, or it gives no
+    # margin: where the rest of the node has a right-half-plane pole it
+    # starts at -180 deg, and its crossings are printed but judged by no rule
+    # here. The combined loop is the return ratio the node really has; where
+    # the integrator holds the node it stays under unity, so it can't
+    # oscillate by itself and gives no margin, only a note with its peak.
     values = {"trim_code": code}
     missing = []
     for family, members in FAMILIES.items():
@@ -196,6 +211,7 @@ def cmfb():
                       f"{math.degrees(np.angle(alone[0])):.1f} deg at {freq[0]:g} Hz, "
                       f"unity at {crossings or 'no frequency'})", file=sys.stderr)
                 missing.append(family)
+                report_combined(values, name, freq, combined)
                 continue
             values[f"{name}_alone_pm_deg"] = alone_margin
             if combined_margin is None:
@@ -208,7 +224,7 @@ def cmfb():
     bench.report(values)
     if missing:
         raise bench.BenchError(f"no figure for {', '.join(sorted(set(missing)))}: a member's loop alone "
-                               "does not cross unity gain")
+                               "gives no margin")
 
 
 if __name__ == "__main__":
