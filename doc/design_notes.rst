@@ -194,3 +194,61 @@ ss_hot   1.6487    18.1         6.2            -0.14        6.8
 ss_cold  1.6349    16.2         8.1            -0.25        7.6
 ff_cold  2.4233    19.8         1.8            -0.27        6.0
 ======== ========= ============ ============== ============ ==================
+
+1.17 Holding common-mode loops for the loop alone
+-------------------------------------------------
+
+The first CMFB bench held a node's other loops by raising their break
+inductors from 1 pH to 1 kH. At tt the BP integrator's loop alone then read
+-24 dB at 10 kHz with a +25 dB peak near 140 kHz, and the LP integrator's
+loop read -179 deg at 10 kHz. The 1 kH inductor resonates with the sinks'
+gates near 5 kHz, so it is no open circuit at 10 kHz, and it also sits in
+the transient that finds the operating point (ngspice's optran runs the
+circuit's own transient), where a held gate cannot follow its diode within
+the 25 us. Every sweep also redid that transient, 34 sweeps in all.
+
+The bench now puts two RF ports at every break, a series port in the CMFB
+line (1 Ohm) and a shunt port from the sinks' gates through 10 GOhm to
+ground, and runs one SP analysis about one operating point for each group
+of ports. A held loop has its sinks' gates shorted to ground in the port
+data (an ideal AC short that the operating point never sees), and
+Middlebrook's loop gain is formed from the same data (measure.port_hybrid
+and measure.port_loop_gain, tested on tests/cases/loop_ports.cir). The
+sweep starts at 10 Hz. Each held small OTA moves the BP integrator's 1/T by
+0.055 at tt (0.027 for g_f3), which is its CMFB's strength against the
+integrator's from the finger counts (one sense-pair finger of eight, sinks
+at 2 : 1 against 18 : 4), so the hold acts as intended. ngspice stops on a
+second SP analysis in one run and needs seconds a frequency point above
+eight ports, so the bench runs six decks of six to eight ports. A run at tt
+takes 15.4 minutes, 6.4 of them in the trim search.
+
+With the loops held properly, the loop alone of every OTA on a resonator
+node starts at -180 deg at 10 Hz and its phase rises towards -90 deg as the
+gain falls, which is the mark of a right-half-plane pole in the rest of the
+node: with every other CMFB on the node held, the node's common mode has a
+net negative conductance. The LP integrators, which share their node with
+no other loop, show the same in the circuit as built (29 dB at -180 deg at
+tt), and at ss_hot so do the BP integrators of biquads 2 and 3 with every
+other loop closed. The likely cause, not yet checked by a run, is the
+common-mode transconductance of the input pairs through the output
+resistance of their tails: a rise of LP lowers the BP integrator's tail
+current, BP falls and the LP integrator's tail current rises, which is
+positive feedback around the two integrators and outweighs the conductance
+of the cascoded outputs. At ss_hot, where the tails have no VDS margin
+(code 28), the loops alone fall from about 35 to 15 dB, which fits. A
+right-half-plane pole makes the classical phase margin of such a loop
+meaningless without a count of those poles, so the bench prints these loops'
+crossings and gives the families no figure. Cascoded or longer tails would
+lower the common-mode transconductance; the rule that judges an
+open-loop-unstable node (a Nyquist count, or the closed-loop poles of the
+node) is still to be chosen.
+
+The output node has no integrator. There g_s1 and g_s2 stay 17 to 21 dB
+under unity alone, so their CMFB cannot hold the node by itself, while
+g_s3 and g_0 cross with 121 to 167 deg; every combined loop there stays
+under unity. The table below gives the figures of signoff sim at each
+corner on the schematic. The runs wrote the decks of the committed bench
+but judged them with earlier texts of its last step, which printed no
+combined figure for a member with no figure of its own, so every corner was
+judged again from its saved port data with the committed bench.
+
