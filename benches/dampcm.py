@@ -5,7 +5,6 @@
 import math
 import re
 
-import cmfb
 import filter as bench
 import measure
 import resonator
@@ -17,6 +16,9 @@ import resonator
 # tails (bp moves lp through xib's input, and lp moves bp through xia's).
 SWEEP = "dec 20 10 1e10"
 DAMPING = "xd"
+# a 0 V source for the voltage injection and a current source for the current
+# injection, behind a 1 pH line
+BREAK = "lbrk cmo cmx 1e-12\nvbrk cmx cmi dc 0 ac 0\nibrk 0 cmi dc 0 ac 0\n"
 
 
 def damping_cell(biquad_text):
@@ -39,7 +41,16 @@ def probed(cell):
     if " cmc cmc " not in found[0]:
         raise bench.BenchError(f"{cell} has no joined CMFB (cmc cmc) in {path.name}")
     head, rest = found[0].replace(" cmc cmc ", " cmo cmi ").split("\n", 1)
-    return f"{head}\n{cmfb.BREAK}{rest}\n"
+    return f"{head}\n{BREAK}{rest}\n"
+
+
+def loop_gain(data):
+    """Middlebrook's loop gain from the voltage and the current injection."""
+    freq, (returned, forward) = measure.read_ac(f"{data}.v", vectors=2)
+    freq_i, (through,) = measure.read_ac(f"{data}.i", vectors=1)
+    if not (len(freq_i) == len(freq) and all(freq_i == freq)):
+        raise bench.BenchError(f"{data}: the two injections have different frequency points")
+    return freq, measure.middlebrook(returned, forward, through)
 
 
 def fixture(code):
@@ -100,7 +111,7 @@ def dampcm():
     data = context.folder / "damping"
     text = bench.run(context, "dampcm", context.header, fixture(code), control(data),
                      prelude=probed(damping_cell(biquad)))
-    freq, gain = cmfb.loop_gain(data)
+    freq, gain = loop_gain(data)
 
     # gain_margin_db fails first on a loop that is positive feedback at 10 Hz
     bench.report({
