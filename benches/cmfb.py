@@ -26,7 +26,7 @@ BREAK = (f"vbrk cmo cmi dc 0 ac 0 portnum=0 z0={SERIES_OHM:g}\n"
          f"rinj cminj 0 {GUARD_OHM:g}\n")
 
 # The sweep starts at 10 Hz, under every loop's dominant pole, so that each
-# loop is seen as negative feedback at its lowest point.
+# loop's sign is read where its phase has settled.
 SWEEP = "sp dec 20 10 1e10"
 
 
