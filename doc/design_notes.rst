@@ -304,13 +304,14 @@ gain falls, which is the mark of a right-half-plane pole in the rest of the
 node: with every other CMFB on the node held, the node's common mode has a
 net negative conductance. The LP integrators, which share their node with
 no other loop, show the same in the circuit as built (29 dB at -180 deg at
-tt), and at ss_hot so do the BP integrators of biquads 2 and 3 with every
-other loop closed. The cause is the common-mode transconductance of the
+tt), and before the ota_gm CMFB sizing of note 1.17 so did the BP
+integrators of biquads 2 and 3 at ss_hot, with every other loop closed. The cause is the common-mode transconductance of the
 input pairs through the output resistance of their tails, which note 1.17
 also met: a rise of LP lowers the BP integrator's tail current, BP falls and
 the LP integrator's tail current rises, which is positive feedback around
 the two integrators and outweighs the conductance of the cascoded outputs. At ss_hot, where the tails have no VDS margin
-(code 28), the loops alone fall from about 35 to 15 dB, which fits. A
+(code 28), the integrators' loops alone fall from about 35 to 15 dB, which
+fits. A
 right-half-plane pole makes the classical phase margin of such a loop
 meaningless without a count of those poles, so the bench prints these loops'
 crossings and gives the families no figure. Cascoded or longer tails would
@@ -318,12 +319,32 @@ lower the common-mode transconductance; the rule that judges an
 open-loop-unstable node (a Nyquist count, or the closed-loop poles of the
 node) is still to be chosen.
 
-The output node has no integrator. There g_s1 and g_s2 stay 17 to 21 dB
-under unity alone, so their CMFB cannot hold the node by itself, while
-g_s3 and g_0 cross with 121 to 167 deg; every combined loop there stays
-under unity. The table below gives the figures of signoff sim at each
-corner on the schematic. The runs wrote the decks of the committed bench
-but judged them with earlier texts of its last step, which printed no
-combined figure for a member with no figure of its own, so every corner was
-judged again from its saved port data with the committed bench.
+The output node has no integrator. g_s3 and g_0 cross alone with 89 to
+167 deg, and every combined loop there stays under unity. g_s1 and g_s2
+stayed 17 to 22 dB under unity alone before the sizing, so their CMFB could
+not hold the node by itself; after it they cross at tt (148 deg) but stay
+2 to 4 dB under at ss_hot and ss_cold.
+
+The table below gives the figures of signoff sim (bench cmfb, schematic)
+before and after the ota_gm CMFB sizing of note 1.17. The BP integrators'
+combined loops (biquads 1, 2 and 3) are phase margins. The loops alone of
+the BP1 integrator, the LP1 integrator and the BP1 damping OTA are given as
+their gain in dB at 10 Hz, where each stands at -180 deg. g_s1 is its gain
+at 10 Hz (at 0 deg) where it stays under unity alone, else its margin, and
+g_s3 and g_0 are their margins alone. (a) starts at -180 deg with every
+other loop closed. (b) stays under unity alone. The runs before the sizing judged their port data
+with an earlier text of the bench's last step, so every run was judged
+again from its saved port data with the committed bench; the run at ff_cold
+before the sizing was spoiled by the merge during the run.
+
+====== ======= ==== =================== ======== ======== ======= ======= ==============
+sizing corner  code BP int. comb. (deg) BP1 int. LP1 int. damp. 1 g_s1    g_s3/g_0 (deg)
+====== ======= ==== =================== ======== ======== ======= ======= ==============
+before tt      16   81.2/76.3/75.6      +35.4    +29.2    +10.2   -16.6   121/132
+before ss_hot  28   72.7/(a)/(a)        +15.2    +14.7    -9.7    -20.7   152/167
+before ss_cold 28   (a)/(a)/(a)         +14.1    +13.7    -11.3   -22.1   161/(b)
+after  tt      16   81.5/74.7/74.7      +39.8    +34.5    +21.7   148 deg 89/99
+after  ss_hot  28   74.9/67.8/67.9      +18.0    +19.7    +0.3    -1.8    116/133
+after  ss_cold 28   87.0/76.7/77.2      +15.6    +17.4    -2.8    -3.8    145/152
+====== ======= ==== =================== ======== ======== ======= ======= ==============
 
