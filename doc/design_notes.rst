@@ -323,13 +323,16 @@ The output node has no integrator. g_s3 and g_0 cross alone with 89 to
 167 deg, and every combined loop there stays under unity. g_s1 and g_s2
 stayed 17 to 22 dB under unity alone before the sizing, so their CMFB could
 not hold the node by itself; after it they cross at tt (148 deg) but stay
-2 to 4 dB under at ss_hot and ss_cold.
+2 to 4 dB under at ss_hot and ss_cold. At ff_cold (code 3, the least tail
+current) only the LP integrators still start at -180 deg, and the damping,
+input, feedback and summing families read 96.8, 96.9, 97.8 and 72.0 deg.
 
 The table below gives the figures of signoff sim (bench cmfb, schematic)
 before and after the ota_gm CMFB sizing of note 1.17. The BP integrators'
 combined loops (biquads 1, 2 and 3) are phase margins. The loops alone of
 the BP1 integrator, the LP1 integrator and the BP1 damping OTA are given as
-their gain in dB at 10 Hz, where each stands at -180 deg. g_s1 is its gain
+their gain in dB at 10 Hz, where each stands at -180 deg, or as their
+margin where they are negative feedback (ff_cold). g_s1 is its gain
 at 10 Hz (at 0 deg) where it stays under unity alone, else its margin, and
 g_s3 and g_0 are their margins alone. (a) starts at -180 deg with every
 other loop closed. (b) stays under unity alone. The runs before the sizing judged their port data
@@ -346,5 +349,6 @@ before ss_cold 28   (a)/(a)/(a)         +14.1    +13.7    -11.3   -22.1   161/(b
 after  tt      16   81.5/74.7/74.7      +39.8    +34.5    +21.7   148 deg 89/99
 after  ss_hot  28   74.9/67.8/67.9      +18.0    +19.7    +0.3    -1.8    116/133
 after  ss_cold 28   87.0/76.7/77.2      +15.6    +17.4    -2.8    -3.8    145/152
+after  ff_cold 3    78.9/73.5/73.6      70 deg   +51.8    98 deg  110 deg 72/78
 ====== ======= ==== =================== ======== ======== ======= ======= ==============
 
