@@ -166,6 +166,7 @@ CMFB bench therefore measures normal mode only. In test mode g_in, g_f2 and
 g_f3 are off, which leaves the integrator and the damping OTA as the only
 loops on bp1; the bench covers that case by opening the other loops' breaks
 on bp1 (the "alone" cases). The other nodes see the same loops in both modes.
+
 1.16 Test amplitude with the real bias
 --------------------------------------
 
@@ -271,7 +272,88 @@ against 15.99, 15.09, 15.29 and 16.08 before. The integrator bench at tt is
 unchanged (63.3 dB, -5.31 mrad), and the oscillator bench at tt gives
 18.4 mV, a start of 2.2 us and a pull of -0.18%.
 
-1.18 Designed current of the start-up bench
+1.18 Holding common-mode loops for the loop alone
+-------------------------------------------------
+
+The first CMFB bench held a node's other loops by raising their break
+inductors from 1 pH to 1 kH. At tt the BP integrator's loop alone then read
+-24 dB at 10 kHz with a +25 dB peak near 140 kHz, and the LP integrator's
+loop read -179 deg at 10 kHz. The 1 kH inductor resonates with the sinks'
+gates near 5 kHz, so it is no open circuit at 10 kHz, and it also sits in
+the transient that finds the operating point (ngspice's optran runs the
+circuit's own transient), where a held gate cannot follow its diode within
+the 25 us. Every sweep also redid that transient, 34 sweeps in all.
+
+The bench now puts two RF ports at every break, a series port in the CMFB
+line (1 Ohm) and a shunt port from the sinks' gates through 10 GOhm to
+ground, and runs one SP analysis about one operating point for each group
+of ports. A held loop has its sinks' gates shorted to ground in the port
+data (an ideal AC short that the operating point never sees), and
+Middlebrook's loop gain is formed from the same data (measure.port_hybrid
+and measure.port_loop_gain, tested on tests/cases/loop_ports.cir). The
+sweep starts at 10 Hz. Each held small OTA moves the BP integrator's 1/T by
+0.055 at tt (0.027 for g_f3), which is its CMFB's strength against the
+integrator's from the finger counts (one sense-pair finger of eight, sinks
+at 2 : 1 against 18 : 4), so the hold acts as intended. ngspice stops on a
+second SP analysis in one run and needs seconds a frequency point above
+eight ports, so the bench runs six decks of six to eight ports. A run at tt
+takes 15.4 minutes, 6.4 of them in the trim search.
+
+With the loops held properly, the loop alone of every OTA on a resonator
+node starts at -180 deg at 10 Hz and its phase rises towards -90 deg as the
+gain falls, which is the mark of a right-half-plane pole in the rest of the
+node: with every other CMFB on the node held, the node's common mode has a
+net negative conductance. The LP integrators, which share their node with
+no other loop, show the same in the circuit as built (29 dB at -180 deg at
+tt), and before the ota_gm CMFB sizing of note 1.17 so did the BP
+integrators of biquads 2 and 3 at ss_hot, with every other loop closed. The cause is the common-mode transconductance of the
+input pairs through the output resistance of their tails, which note 1.17
+also met: a rise of LP lowers the BP integrator's tail current, BP falls and
+the LP integrator's tail current rises, which is positive feedback around
+the two integrators and outweighs the conductance of the cascoded outputs. At ss_hot, where the tails have no VDS margin
+(code 28), the integrators' loops alone fall from about 35 to 15 dB, which
+fits. A
+right-half-plane pole makes the classical phase margin of such a loop
+meaningless without a count of those poles, so the bench prints these loops'
+crossings and gives the families no figure. Cascoded or longer tails would
+lower the common-mode transconductance; the rule that judges an
+open-loop-unstable node (a Nyquist count, or the closed-loop poles of the
+node) is still to be chosen.
+
+The output node has no integrator. g_s3 and g_0 cross alone with 89 to
+167 deg, and every combined loop there stays under unity. g_s1 and g_s2
+stayed 17 to 22 dB under unity alone before the sizing, so their CMFB could
+not hold the node by itself; after it they cross at tt (148 deg) but stay
+2 to 4 dB under at ss_hot and ss_cold. At ff_cold (code 3, the least tail
+current) only the LP integrators still start at -180 deg, and the damping,
+input, feedback and summing families read 96.8, 96.9, 97.8 and 72.0 deg.
+
+The table below gives the figures of signoff sim (bench cmfb, schematic)
+before and after the ota_gm CMFB sizing of note 1.17. The BP integrators'
+combined loops (biquads 1, 2 and 3) are phase margins. The loops alone of
+the BP1 integrator, the LP1 integrator and the BP1 damping OTA are given as
+their gain in dB at 10 Hz, where each stands at -180 deg, or as their
+margin where they are negative feedback (ff_cold). g_s1 is its gain
+at 10 Hz (at 0 deg) where it stays under unity alone, else its margin, and
+g_s3 and g_0 are their margins alone. (a) starts at -180 deg with every
+other loop closed. (b) stays under unity alone. The runs before the sizing judged their port data
+with an earlier text of the bench's last step, so every run was judged
+again from its saved port data with the committed bench; the run at ff_cold
+before the sizing was spoiled by the merge during the run.
+
+====== ======= ==== =================== ======== ======== ======= ======= ==============
+sizing corner  code BP int. comb. (deg) BP1 int. LP1 int. damp. 1 g_s1    g_s3/g_0 (deg)
+====== ======= ==== =================== ======== ======== ======= ======= ==============
+before tt      16   81.2/76.3/75.6      +35.4    +29.2    +10.2   -16.6   121/132
+before ss_hot  28   72.7/(a)/(a)        +15.2    +14.7    -9.7    -20.7   152/167
+before ss_cold 28   (a)/(a)/(a)         +14.1    +13.7    -11.3   -22.1   161/(b)
+after  tt      16   81.5/74.7/74.7      +39.8    +34.5    +21.7   148 deg 89/99
+after  ss_hot  28   74.9/67.8/67.9      +18.0    +19.7    +0.3    -1.8    116/133
+after  ss_cold 28   87.0/76.7/77.2      +15.6    +17.4    -2.8    -3.8    145/152
+after  ff_cold 3    78.9/73.5/73.6      70 deg   +51.8    98 deg  110 deg 72/78
+====== ======= ==== =================== ======== ======== ======= ======= ==============
+
+1.19 Designed current of the start-up bench
 -------------------------------------------
 
 The start-up bench compares the settled bias current with the designed one.
@@ -290,7 +372,7 @@ ss_hot, 3.70 us at ss_cold and 3.67 us at ff_cold, with the settled current
 within 0.6% of the designed one (signoff sim of the startup bench at each
 corner, schematic).
 
-1.19 Operating point on a slower supply ramp
+1.20 Operating point on a slower supply ramp
 --------------------------------------------
 
 At tt one mismatch sample stopped at code 18 of its trim search with

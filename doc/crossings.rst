@@ -1,0 +1,172 @@
+=======================
+denflf crossing runs
+=======================
+
+1 Runs
+======
+
+Written by design/crossings.py (make crossings) on 2026-12-24 22:17 UTC at commit 3b5f44e, from `signoff sim design/crossings.toml` on the schematic. The crossings are listed below. The integrator and resonator benches are forced to codes 0 and 31; the servo bench covers codes 0, 16 and 31 itself and the oscillator bench runs at code 16.
+
+- x_ff_hot_low: ff, 1.08 V, 125 C, bcs passives
+- x_ss_bcs: ss, 1.08 V, -40 C, bcs passives
+- x_ff_wcs: ff, 1.32 V, -40 C, wcs passives
+
+2 Results
+=========
+
+The table below gives the integrator bench at each crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - code
+     - dc_gain_db
+     - phase_error_mrad
+     - tail_margin_mv
+     - sink_margin_mv
+     - ncas_margin_mv
+     - gm_100mv_ratio
+   * - x_ff_hot_low
+     - 0
+     - 58.45
+     - -6.849
+     - 12.15
+     - 65.21
+     - 164
+     - 0.9718
+   * - x_ff_hot_low
+     - 31
+     - 51.51
+     - -1.401
+     - -6.445
+     - 68.45
+     - 87.63
+     - 0.9928
+   * - x_ss_bcs
+     - 0
+     - 65.9
+     - -6.294
+     - 10.03
+     - 30.18
+     - 302.1
+     - 0.9071
+   * - x_ss_bcs
+     - 31
+     - 60.57
+     - -3.172
+     - 3.709
+     - 31.56
+     - 256.7
+     - 0.9803
+   * - x_ff_wcs
+     - 0
+     - 70.66
+     - -6.614
+     - 47.47
+     - 41.55
+     - 585
+     - 0.8901
+   * - x_ff_wcs
+     - 31
+     - 63.74
+     - -3.824
+     - 32.05
+     - 42.22
+     - 545
+     - 0.9784
+
+The table below gives the resonator bench at each crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - code
+     - f0_mhz
+     - q0
+   * - x_ff_hot_low
+     - 0
+     - 1.95
+     - 16.54
+   * - x_ff_hot_low
+     - 31
+     - failed: the command of bench resonator exited with 1: error: resonance peak lies at the edge of the data; see build/crossings/resonator_x_ff_hot_low_code31/sp
+     -
+   * - x_ss_bcs
+     - 0
+     - 1.865
+     - 15.88
+   * - x_ss_bcs
+     - 31
+     - failed: the command of bench resonator exited with 1: error: resonance peak lies at the edge of the data; see build/crossings/resonator_x_ss_bcs_code31/spec/r
+     -
+   * - x_ff_wcs
+     - 0
+     - failed: the command of bench resonator exited with 1: error: resonance peak lies at the edge of the data; see build/crossings/resonator_x_ff_wcs_code0/spec/re
+     -
+   * - x_ff_wcs
+     - 31
+     - 2.103
+     - 15.64
+
+The table below gives the servo bench at each crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - code
+     - servo_pm_deg
+     - servo_margin_lo_mv
+     - servo_margin_hi_mv
+     - servo_n_ratio
+   * - x_ff_hot_low
+     - own
+     - failed: unparsed figure 'fu=7.6069e+05..8.8763e+05'
+     -
+     -
+     -
+   * - x_ss_bcs
+     - own
+     - failed: unparsed figure 'fu=6.7727e+05..7.8716e+05'
+     -
+     -
+     -
+   * - x_ff_wcs
+     - own
+     - failed: unparsed figure 'fu=4.9791e+05..6.1844e+05'
+     -
+     -
+     -
+
+The table below gives the oscillator bench at each crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - code
+     - amp_bp1_mv
+     - osc_start_us
+     - osc_pull_pct
+   * - x_ff_hot_low
+     - own
+     - 22.59
+     - 5.241
+     - -0.1388
+   * - x_ss_bcs
+     - own
+     - 17.05
+     - 3.113
+     - -0.2464
+   * - x_ff_wcs
+     - own
+     - 18.64
+     - 0.001443
+     - -0.2608
+
+3 Failures
+==========
+
+These runs printed no figures: resonator_x_ff_hot_low_code31, resonator_x_ss_bcs_code31, resonator_x_ff_wcs_code0, servo_x_ff_hot_low, servo_x_ss_bcs, servo_x_ff_wcs.
