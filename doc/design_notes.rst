@@ -194,3 +194,66 @@ ss_hot   1.6487    18.1         6.2            -0.14        6.8
 ss_cold  1.6349    16.2         8.1            -0.25        7.6
 ff_cold  2.4233    19.8         1.8            -0.27        6.0
 ======== ========= ============ ============== ============ ==================
+
+1.17 Test-mode run from a power-up ramp
+---------------------------------------
+
+The whole-filter test-mode run did not start at ss_cold. ngspice's own order
+of methods (gmin stepping, source stepping, then its transient fallback)
+ended with "timestep too small", and at tt the same order spent 83 s before
+its transient fallback converged (en_first, code 16). A transient operating
+point cannot replace it, because it stops at its first point with d_cosim in
+the circuit. The test-mode decks therefore skip the operating point (uic)
+and start from zero with every source at 0 V. The supply, the first pin, the
+trim pins and the input common mode ramp up in 2 us, as at power-up, and the
+second pin rises at 14 us. On the schematic at tt (en_first, code 16) the
+bias lines vbp, vbn, vbpc, vbnc, vcm and vref lie within 0.14 mV of ngspice's
+operating point at 14 us. At ss_cold (code 28) both orders start cleanly,
+and vbpc settles last, with a time constant of 2.1 us, to within 0.7 mV of
+its final value by 14 us (decks run to 11 us and 24 us, not the bench).
+
+The cost of the run was measured at tt on the first microseconds of the
+deck. The table below gives the time points and the CPU time for each case.
+
+======================================== ================ ============ ========
+case (tt, code 16)                       window           time points  CPU (s)
+======================================== ================ ============ ========
+clock stopped                            0 to 4 us        421          8.6
+clock from 0.5 us, slicer off            0 to 4 us        2134         62
+same, counter and bridges removed        0 to 4 us        2134         60
+clock from 2.4 us, slicer on from 2.9 us 0 to 8 us        4977         216
+======================================== ================ ============ ========
+
+A clock edge costs about 17 time points (0.47 s) with the slicer off and 13
+to 22 points (0.6 to 1.1 s) with the slicer on. Of the 24 points of one
+edge with the slicer on, 5 fall in the 300 ps ramp, about 14 come while the
+step grows back from about 10 ps after the ramp's corner and the slicer
+decides, and 3 to 4 at the 10 ns step limit. While the counter is held
+clear it adds no points. The remedies below were tried on the same windows.
+
+* The clock starts 4 cycles before the second pin instead of at 0.5 us,
+  which saves about 15 s of CPU per microsecond of clock with the slicer
+  off (80 s a run).
+* The power-up ramp replaces the operating point (about 35 s to 14 us
+  against 83 s at tt, and it converges at ss_cold).
+* Only test_first (en last, the harder start for the bias) runs away from
+  tt, which halves the CPU time there. Both orders run at tt.
+* A smooth clock (tanh of a sine, no breakpoints) took 55 s instead of 62 s
+  with the slicer off but stopped with "timestep too small" once the slicer
+  was clocked. Looser vntol and abstol saved 3%, and trapezoidal
+  integration 15% on one 4 us window. None of the three is used, so no
+  tolerance was loosened.
+
+With the first two remedies the tt run still stopped with "timestep too
+small" at 20.81 us in en_first, 1.2 ns after a clock edge, where the slicer
+took 1.2 ns to decide on -0.43 mV at BP1. Newton failed down to the minimum
+step of 1e-19 s, and the stop was exactly repeatable. It stayed with
+itl4 = 50 and with the count readout bridges removed, and went away when
+osc_en came from a PWL source instead of the counter's dac_bridge, or from
+the counter through an unloaded dac_bridge and a controlled source. The
+bench now uses the latter. The cause inside the bridge was not found.
+
+The run is still too long for the bench's 45 minutes at tt. In the first
+bench run with the power-up ramp (before the osc_en change) the trim search
+and the AC sweep took 7 minutes, en_first stopped at 20.81 us as above, and
+test_first was still running after 38 minutes when signoff ended the bench.

@@ -102,10 +102,12 @@ The table below holds one row for each finding.
      - The counter's reset depends on clk_ref, and the run ends before done.
      - medium
      - Asynchronous clear of synchroniser, state, count, done and osc_en
-       while en and test are not both high, synchronous release; test rises
-       at 6 us and the run lasts 80 us.
+       while en and test are not both high, synchronous release; the
+       second pin rises at 14 us and the run lasts 72 us after it, 1.8 us
+       past done.
      - tests/reset/run.sh (no clock edges, test dropped with the clock
-       stopped); tests/counter/run.sh.
+       stopped); tests/counter/run.sh; tests/test_testmode.py (run length
+       against the counter's cycle counts).
    * - DR-12
      - The Q budget is spent twice.
      - low
@@ -129,7 +131,8 @@ The table below holds one row for each finding.
      - The counter derives osc_en from en, test and an 80-cycle (5 us) bias-
        ready wait after both are high; osc_en drives the test switches, the
        start capacitors and the slicer clock.
-     - benches/testmode.py runs both pin orders (en_first, test_first).
+     - benches/testmode.py runs both pin orders (en_first, test_first) at
+       tt and test_first at the other corners.
    * - R2-2
      - Bias start-up is never tested from the enable pin.
      - high
