@@ -257,3 +257,7 @@ The run is still too long for the bench's 45 minutes at tt. In the first
 bench run with the power-up ramp (before the osc_en change) the trim search
 and the AC sweep took 7 minutes, en_first stopped at 20.81 us as above, and
 test_first was still running after 38 minutes when signoff ended the bench.
+With the osc_en change in place, en_first at tt (code 16) and test_first at
+ss_cold (code 28) were started by hand with the bench's deck and no time
+limit. Both had passed 42 minutes of CPU without a stop when this note was
+written, and neither had given a figure yet.
