@@ -155,8 +155,10 @@ The table below holds one row for each finding.
      - Each locked figure is the minimum over a named group: g_c2 and g_c3
        with the input family, every damping OTA with damping, g_0 with
        summing. The test damping is now a cross-coupled pair with no CMFB of
-       its own.
-     - benches/cmfb.py.
+       its own. The figures are not given yet, because most loops taken
+       alone start at -180 deg (design notes 1.18).
+     - benches/cmfb.py; benches/dampcm.py (the damping OTA's loop in its
+       biquad, with a planted CMFB sign slip).
    * - LR-01
      - fc moves +6.5% and -6.0% after the 27 C trim, because a constant-gm
        core in moderate inversion is constant-gm only at its ends.
@@ -277,8 +279,10 @@ The table below holds one row for each finding.
    * - R3-5
      - The ripple budget does not close with Q0 8% high and the tt baseline.
      - medium
-     - The coupling ratios are calibrated within 0.1%, Q0 sits on 15.7 at tt,
-       and every Q0 is printed. The small OTAs still lag by about 7 mrad at
-       f0, over the 3 mrad aim.
-     - benches/ac.py (ripple, Q0, f0 of each biquad), ripple_mismatch, the
+     - The small transconductors' k are set from the family bench at tt, Q0
+       sits on 15.7 at tt, and every Q0 is printed. Away from tt their Gm
+       ratios move by up to 1.1%, and they lag 7.8 to 12.5 mrad at f0, over
+       the 3 mrad aim (family_gm and family_lag, pending).
+     - benches/family.py (Gm ratio and lag of every small transconductor);
+       benches/ac.py (ripple, Q0, f0 of each biquad), ripple_mismatch, the
        resonator row.

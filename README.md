@@ -127,7 +127,7 @@ The table below lists where each part of the IP lives.
 | circuits/ | hand-written SPICE subcircuits, one block a file: ota_gm (unit transconductor), ota_int, ota_osc and its level detector, biquad, bias, servo, slicer and the analog top denflf |
 | layout/ | the script that draws the biquad from the kit's PCells (`make layout`), and the script of its picture |
 | rtl/ | test_counter.sv, the test-mode sequencer and edge counter |
-| benches/ | ngspice testbenches, the whole-filter bench library with the trim search (filter.py) and the measurement library (measure.py) |
+| benches/ | ngspice testbenches (whole filter, integrator, resonator, servo, start-up, test mode, CMFB loops, damping CM loop, transconductor families), the whole-filter bench library with the trim search (filter.py) and the measurement library (measure.py) |
 | design/ | FLF synthesis (flf.py), gm/ID tables (gmid.py), crossing runs (crossings.py), the README's results tables (results.py) and the response plot |
 | tests/ | pytest tests, the counter and reset testbenches, the planted faults and test inputs in tests/cases/ |
-| doc/ | design review, design notes and the layout picture |
+| doc/ | design review, design notes, the crossing runs (crossings.rst) and the layout picture |
