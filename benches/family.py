@@ -59,20 +59,8 @@ def design_ratios(placed):
 # replica with the OTAs' common-mode currents. The reference is the
 # integrator, whose Gm every ratio is designed against.
 def fixture(code, placed):
-    lines = [
-        f"* code {code}",
-        f'.include "{bench.ROOT}/circuits/ota_int.sp"',
-        f'.include "{bench.ROOT}/circuits/bias.sp"',
-        f'.include "{bench.ROOT}/circuits/servo.sp"',
-        "vdd vdd 0 {vdd}",
-        "ven enp 0 {vdd}",
-        "ren enp en 1k",
-    ]
-    for bit, level in enumerate(bench.code_bits(code)):
-        lines += [f"vt{bit} t{bit}p 0 {{vdd*{level}}}", f"rt{bit} t{bit}p trim{bit} 1k"]
+    lines = bench.bias_lines(code, ('ota_int', 'bias', 'servo'))
     lines += [
-        "xbias  vdd 0 en vbp vbpc vbn vbnc vref vcm iref1 iref2 bias",
-        "xservo vdd 0 en trim0 trim1 trim2 trim3 trim4 iref1 iref2 vbp vbpc vbn vref vcm servo",
         "vip inp vcm dc 0 ac 0.5",
         "vin inn vcm dc 0 ac -0.5",
         "evcm vcmx 0 vcm 0 1",

@@ -136,6 +136,18 @@ OP_BY_SLOW_TRANSIENT = "optran 0 0 0 50n 25u 5u"
 OP_FAILED = re.compile(r"(?i)transient op failed")
 
 
+def bias_lines(code, includes=("bias", "servo")):
+    """Supply, enable, trim pins, bias and servo at a code, for the block benches."""
+    lines = [f"* code {code}"] + [f'.include "{ROOT}/circuits/{cell}.sp"' for cell in includes]
+    lines += ["vdd vdd 0 {vdd}", "ven enp 0 {vdd}", "ren enp en 1k"]
+    for bit, level in enumerate(code_bits(code)):
+        lines += [f"vt{bit} t{bit}p 0 {{vdd*{level}}}", f"rt{bit} t{bit}p trim{bit} 1k"]
+    return lines + [
+        "xbias  vdd 0 en vbp vbpc vbn vbnc vref vcm iref1 iref2 bias",
+        "xservo vdd 0 en trim0 trim1 trim2 trim3 trim4 iref1 iref2 vbp vbpc vbn vref vcm servo",
+    ]
+
+
 def run(context, name, header, body, control, minutes=30, prelude="", op_by_transient=True, netlist=None):
     """Write and run one deck in the run folder; any ngspice error is fatal."""
     if not op_by_transient:

@@ -13,20 +13,8 @@ DRIVER_K = 0.09304
 
 
 def fixture(code):
-    lines = [
-        f"* code {code}",
-        f'.include "{bench.ROOT}/circuits/bias.sp"',
-        f'.include "{bench.ROOT}/circuits/servo.sp"',
-        f'.include "{bench.ROOT}/circuits/ota_gm.sp"',
-        "vdd vdd 0 {vdd}",
-        "ven enp 0 {vdd}",
-        "ren enp en 1k",
-    ]
-    for bit, level in enumerate(bench.code_bits(code)):
-        lines += [f"vt{bit} t{bit}p 0 {{vdd*{level}}}", f"rt{bit} t{bit}p trim{bit} 1k"]
+    lines = bench.bias_lines(code, ('bias', 'servo', 'ota_gm'))
     lines += [
-        "xbias  vdd 0 en vbp vbpc vbn vbnc vref vcm iref1 iref2 bias",
-        "xservo vdd 0 en trim0 trim1 trim2 trim3 trim4 iref1 iref2 vbp vbpc vbn vref vcm servo",
         "vsp sp 0 dc 0.40 ac 0.5",
         "vsn sn 0 dc 0.40 ac -0.5",
         "rsp sp inp 1k",
