@@ -48,6 +48,16 @@ def _values(y, x, name):
     return y
 
 
+def _complex(freq, h, name):
+    freq = _axis(freq, "frequency")
+    if freq[0] <= 0:
+        raise MeasureError("frequency must be positive")
+    h = _values(h, freq, name)
+    if not np.iscomplexobj(h):
+        raise MeasureError(f"{name} must be complex")
+    return freq, h
+
+
 def _response(freq, h):
     freq = _axis(freq, "frequency")
     if freq[0] <= 0:
@@ -226,12 +236,7 @@ def phase_at(freq, h, f):
 
     The start is taken in -pi to pi, so an integrator reads near -pi/2.
     """
-    freq = _axis(freq, "frequency")
-    if freq[0] <= 0:
-        raise MeasureError("frequency must be positive")
-    h = _values(h, freq, "response")
-    if not np.iscomplexobj(h):
-        raise MeasureError("the response must be complex")
+    freq, h = _complex(freq, h, "response")
     if np.any(h == 0):
         raise MeasureError("the response is zero somewhere, so it has no phase")
     f = _positive(f, "frequency point")
@@ -498,12 +503,7 @@ def describing_gain(v, i, amplitude, harmonics=False):
 # ------------------------------------------------------------------------------
 
 def _loop(freq, loop_gain):
-    freq = _axis(freq, "frequency")
-    if freq[0] <= 0:
-        raise MeasureError("frequency must be positive")
-    loop_gain = _values(loop_gain, freq, "loop gain")
-    if not np.iscomplexobj(loop_gain):
-        raise MeasureError("loop gain must be complex")
+    freq, loop_gain = _complex(freq, loop_gain, "loop gain")
 
     # A loop that is positive feedback at low frequency fails here, so a
     # sign slip can never read as a large margin.
@@ -625,12 +625,7 @@ def unity_crossings(freq, loop_gain):
     -270 to 90 degrees. No sign is checked, so a loop whose open-loop
     plant has a right-half-plane pole can be described; it gives no margin.
     """
-    freq = _axis(freq, "frequency")
-    if freq[0] <= 0:
-        raise MeasureError("frequency must be positive")
-    loop_gain = _values(loop_gain, freq, "loop gain")
-    if not np.iscomplexobj(loop_gain):
-        raise MeasureError("loop gain must be complex")
+    freq, loop_gain = _complex(freq, loop_gain, "loop gain")
     db = _db(loop_gain)
     phase = np.degrees(np.unwrap(np.angle(loop_gain)))
     phase -= 360 * math.ceil((phase[0] - 90) / 360)
