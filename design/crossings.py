@@ -82,14 +82,14 @@ def main():
     parser.add_argument("--jobs", type=int, default=2, help="benches at once")
     args = parser.parse_args()
 
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip() or "unknown"
     jobs = [(bench, corner, code) for bench, codes, _ in RUNS for corner in CORNERS for code in codes]
     with ThreadPoolExecutor(args.jobs) as pool:
         done = list(pool.map(lambda job: run(*job), jobs))
     results = {tag: (values, reason) for tag, values, reason in done}
 
     stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip() or "unknown"
     lines = ["=======================", "denflf crossing runs", "=======================", "",
              "1 Runs", "======", "",
              f"Written by design/crossings.py (make crossings) on {stamp} at commit {commit}, from "

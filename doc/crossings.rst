@@ -5,7 +5,7 @@ denflf crossing runs
 1 Runs
 ======
 
-Written by design/crossings.py (make crossings) on 2026-12-24 22:17 UTC at commit 3b5f44e, from `signoff sim design/crossings.toml` on the schematic. The crossings are listed below. The integrator and resonator benches are forced to codes 0 and 31; the servo bench covers codes 0, 16 and 31 itself and the oscillator bench runs at code 16.
+Written by design/crossings.py (make crossings) on 2026-12-24 22:33 UTC at commit 5a43847, from `signoff sim design/crossings.toml` on the schematic. The crossings are listed below. The integrator and resonator benches are forced to codes 0 and 31; the servo bench covers codes 0, 16 and 31 itself and the oscillator bench runs at code 16.
 
 - x_ff_hot_low: ff, 1.08 V, 125 C, bcs passives
 - x_ss_bcs: ss, 1.08 V, -40 C, bcs passives
@@ -50,7 +50,7 @@ The table below gives the integrator bench at each crossing.
      - 10.03
      - 30.18
      - 302.1
-     - 0.9071
+     - 0.907
    * - x_ss_bcs
      - 31
      - 60.57
@@ -73,7 +73,7 @@ The table below gives the integrator bench at each crossing.
      - -3.824
      - 32.05
      - 42.22
-     - 545
+     - 545.1
      - 0.9784
 
 The table below gives the resonator bench at each crossing.
@@ -87,24 +87,24 @@ The table below gives the resonator bench at each crossing.
      - q0
    * - x_ff_hot_low
      - 0
-     - 1.95
+     - 1.949
      - 16.54
    * - x_ff_hot_low
      - 31
-     - failed: the command of bench resonator exited with 1: error: resonance peak lies at the edge of the data; see build/crossings/resonator_x_ff_hot_low_code31/sp
-     -
+     - 2.958
+     - 15.86
    * - x_ss_bcs
      - 0
      - 1.865
      - 15.88
    * - x_ss_bcs
      - 31
-     - failed: the command of bench resonator exited with 1: error: resonance peak lies at the edge of the data; see build/crossings/resonator_x_ss_bcs_code31/spec/r
-     -
+     - 2.952
+     - 15.91
    * - x_ff_wcs
      - 0
-     - failed: the command of bench resonator exited with 1: error: resonance peak lies at the edge of the data; see build/crossings/resonator_x_ff_wcs_code0/spec/re
-     -
+     - 1.34
+     - 15.24
    * - x_ff_wcs
      - 31
      - 2.103
@@ -123,22 +123,22 @@ The table below gives the servo bench at each crossing.
      - servo_n_ratio
    * - x_ff_hot_low
      - own
-     - failed: unparsed figure 'fu=7.6069e+05..8.8763e+05'
-     -
-     -
-     -
+     - 73.74
+     - 389
+     - 490.2
+     - 1.568
    * - x_ss_bcs
      - own
-     - failed: unparsed figure 'fu=6.7727e+05..7.8716e+05'
-     -
-     -
-     -
+     - 76.65
+     - 420.5
+     - 553.6
+     - 1.588
    * - x_ff_wcs
      - own
-     - failed: unparsed figure 'fu=4.9791e+05..6.1844e+05'
-     -
-     -
-     -
+     - 77.38
+     - 322.8
+     - 903.8
+     - 1.598
 
 The table below gives the oscillator bench at each crossing.
 
@@ -169,4 +169,4 @@ The table below gives the oscillator bench at each crossing.
 3 Failures
 ==========
 
-These runs printed no figures: resonator_x_ff_hot_low_code31, resonator_x_ss_bcs_code31, resonator_x_ff_wcs_code0, servo_x_ff_hot_low, servo_x_ss_bcs, servo_x_ff_wcs.
+Every run printed its figures.
