@@ -98,13 +98,23 @@ def startup():
     supply = f"pwl(0 0 {T_RAMP} {{vdd}})"
     enable = (f"pwl(0 0 {T_RAMP} {{vdd}} {T_EN_LOW} {{vdd}} {T_EN_LOW + 10e-9} 0 "
               f"{T_EN_HIGH} 0 {T_EN_HIGH + 10e-9} {{vdd}})")
-    control = "\n".join([
-        "save vsup vdd en vprobe#branch vsup#branch",
-        f"tran 10n {T_STOP} 0 20n",
-        f"wrdata {data} i(vprobe) v(vdd) v(en) i(vsup)",
-    ])
-    # the supply starts at 0 V, so the operating point is trivial
-    bench.run(context, "startup", context.header, fixture(supply, enable), control, op_by_transient=False)
+    # The supply starts at 0 V, so the operating point is trivial. At ss_hot
+    # the run stopped with "timestep too small" on vdd 1.5 us after the ramp
+    # with 20 ns steps at the most, and passes with 5 ns, which is then tried.
+    for step in ("20n", "5n"):
+        control = "\n".join([
+            "save vsup vdd en vprobe#branch vsup#branch",
+            f"tran 10n {T_STOP} 0 {step}",
+            f"wrdata {data} i(vprobe) v(vdd) v(en) i(vsup)",
+        ])
+        try:
+            bench.run(context, f"startup_{step}", context.header, fixture(supply, enable), control,
+                      op_by_transient=False)
+            break
+        except bench.BenchError as error:
+            if step == "5n" or "timestep too small" not in str(error).lower():
+                raise
+            print(f"note: the start-up run stopped on {step} steps and is run again on 5 ns steps")
     time, (current, vdd, en, supply_current) = measure.read_tran(data, vectors=4)
 
     # ngspice reads "v(en) -i(vsup)" as one difference, so the signs are
