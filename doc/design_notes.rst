@@ -450,3 +450,14 @@ With the osc_en change in place, en_first at tt (code 16) and test_first at
 ss_cold (code 28) were started by hand with the bench's deck and no time
 limit. Both had passed 42 minutes of CPU without a stop when this note was
 written, and neither had given a figure yet.
+
+1.22 Start-up run at ss_hot after the CMFB sizing
+-------------------------------------------------
+
+After the CMFB sizing of 1.17 the start-up run at ss_hot stopped with
+"timestep too small" on vdd 1.5 us after the supply ramp, with time steps of
+at most 20 ns, and so gave no start time in the clean-clone CI run of
+commit f2d9a69. The same deck passes with steps of at most 5 ns, which cost
+about twice the run time. The bench now runs again on 5 ns steps only when
+the 20 ns run stops, and says so. At ss_hot it then gives a bias start of
+3.25 us (signoff sim of the startup bench, schematic).
