@@ -102,13 +102,20 @@ def dampcm():
                      prelude=probed(damping_cell(biquad)))
     freq, gain = loop_gain(data)
 
-    # gain_margin_db fails first on a loop that is positive feedback at 10 Hz
-    bench.report({
+    # A loop that is positive feedback at 10 Hz reads near 180 deg there and
+    # has no gain margin, so only its phase is printed and the margin row
+    # then has no value.
+    values = {
         "trim_code": code,
-        "damping_cm_gain_margin_db": measure.gain_margin_db(freq, gain),
+        "damping_cm_dc_phase_deg": math.degrees(measure.phase_at(freq, gain, freq[0])),
         "damping_cm_dc_gain_db": measure.gain_at_db(freq, gain, freq[0]),
         "damping_cm_error_mv": printed(text, "cm_error_mv"),
-    })
+    }
+    if abs(values["damping_cm_dc_phase_deg"]) <= 90:
+        values["damping_cm_gain_margin_db"] = measure.gain_margin_db(freq, gain)
+    else:
+        print("note: the damping CM loop is not negative feedback at the lowest frequency")
+    bench.report(values)
 
 
 if __name__ == "__main__":
