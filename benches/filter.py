@@ -42,6 +42,9 @@ class Context:
             raise BenchError(f"cannot read the header: {error}") from None
         self.netlist.read_text()
         self.runs = 0
+        # set once a deck's operating point needed the 5 us ramp: the netlist
+        # (one mismatch sample) stays, so later decks start on that ramp
+        self.slow_ramp = False
 
     def at_trim_conditions(self):
         """The corner's header with 27 C and 1.2 V, as the tester trims."""
@@ -130,8 +133,9 @@ ERRORS = re.compile(r"(?im)^\s*(error\b.*|.*timestep too small.*|.*simulation\(s
 # cover the slowest start of the bias and servo (5 us) several times over.
 OP_BY_TRANSIENT = "optran 0 0 0 100n 25u 2u"
 
-# Some decks (one mismatch sample at one code) stop with "timestep too small"
-# on the 2 us ramp and converge on a slower one, which is then tried once.
+# Some decks (one mismatch sample at every code) stop with "timestep too
+# small" on the 2 us ramp and converge on a slower one, which is then tried
+# once and used for the rest of the bench's decks.
 OP_BY_SLOW_TRANSIENT = "optran 0 0 0 50n 25u 5u"
 OP_FAILED = re.compile(r"(?i)transient op failed")
 
@@ -152,12 +156,17 @@ def run(context, name, header, body, control, minutes=30, prelude="", op_by_tran
     """Write and run one deck in the run folder; any ngspice error is fatal."""
     if not op_by_transient:
         return run_once(context, name, header, body, control, minutes, prelude, "", netlist)
+    if context.slow_ramp:
+        return run_once(context, f"{name}_slow", header, body, control, minutes, prelude, OP_BY_SLOW_TRANSIENT,
+                        netlist)
     try:
         return run_once(context, name, header, body, control, minutes, prelude, OP_BY_TRANSIENT, netlist)
     except BenchError as error:
         if not OP_FAILED.search(str(error)):
             raise
-    print(f"note: {name}: the operating point failed on a 2 us supply ramp and is retried on a 5 us one")
+    print(f"note: {name}: the operating point failed on a 2 us supply ramp and is retried on a 5 us one, "
+          "which the bench's later decks then use")
+    context.slow_ramp = True
     return run_once(context, f"{name}_slow", header, body, control, minutes, prelude, OP_BY_SLOW_TRANSIENT,
                     netlist)
 
