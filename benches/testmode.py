@@ -24,6 +24,11 @@ ORDERS_AT = {"tt": ORDERS}
 # The counter's outputs follow clk_ref by 200 ps, a flip-flop's clock-to-output
 # time. With a delay shorter than the analog step after a clock edge, d_cosim
 # cuts that step back to each output change.
+# The slicer output reaches the counter's bridge through 2 kOhm and 20 fF, a
+# 40 ps wire and flip-flop input. With the bridge on the latch's output itself,
+# en_first at tt (code 16) stopped with "timestep too small" at 29.56 us,
+# 0.6 ns after a clock edge while the slicer decided; a unity controlled
+# source in between stopped at the same point, the RC did not (design notes).
 # osc_en is driven by a controlled source from an unloaded bridge output. With
 # the bridge driving the pin's 1 kOhm itself, the tt run stopped with
 # "timestep too small" at a slow slicer decision 1.8 us after osc_en rose.
@@ -31,7 +36,7 @@ COUNTER = """\
 .model to_logic  adc_bridge in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay=10p fall_delay=10p
 .model to_unit   dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=100p t_fall=100p
 .model counter   d_cosim simulation="{root}/build/cosim/test_counter_cosim.so" delay=200p
-acapture [slice test en clk_ref] [slice_d test_d en_d clk_d] to_logic
+acapture [slice_in test en clk_ref] [slice_d test_d en_d clk_d] to_logic
 acounter [slice_d test_d en_d clk_d] [osc_d done_d {count_d}] counter
 aosc [osc_d] [osc_unit] to_unit
 eosc osc_logic 0 osc_unit 0 {{vdd}}
@@ -39,6 +44,8 @@ rosc osc_logic osc_en 1k
 areadout [done_d {count_d}] [done_v {count_v}] to_unit
 bcount count_v 0 v = {weights}
 cslice slice 0 5f
+rslice slice slice_in 2k
+cslin slice_in 0 20f
 """
 
 
@@ -116,7 +123,7 @@ def oscillation(context, code, order, fc):
         f"wrdata {data} v(xdut.v1p)-v(xdut.v1n) v(xdut.v2p)-v(xdut.v2n) v(xdut.v3p)-v(xdut.v3n) "
         "v(count_v) v(done_v) v(osc_en)",
     ])
-    bench.run(context, f"osc_{order}", context.header, pins(code, order), control, minutes=40,
+    bench.run(context, f"osc_{order}", context.header, pins(code, order), control, minutes=55,
               op_by_transient=False)
     time, (v1, v2, v3, count_v, done_v, osc_en) = measure.read_tran(data, vectors=6)
 
