@@ -461,3 +461,34 @@ commit f2d9a69. The same deck passes with steps of at most 5 ns, which cost
 about twice the run time. The bench now runs again on 5 ns steps only when
 the 20 ns run stops, and says so. At ss_hot it then gives a bias start of
 3.25 us (signoff sim of the startup bench, schematic).
+
+1.23 Test-mode run: where the points go, and a stop at a slicer decision
+------------------------------------------------------------------------
+
+Two remedies from the list of 1.21 were tried on the bench's test_first
+deck at tt (code 16), run by hand from 0 to 40 us, which holds the bias
+wait, the settle time and the first 6 us of the count. The CPU times were
+893 s for the deck as it stood, 903 s with the count read from the event
+nodes (eprvcd) instead of 17 bridges and a controlled source, 883 s with
+the counter clocked from a digital source (d_source) in step with the PWL
+clock instead of a bridge on clk_ref, and 873 s with that and the
+counter's delay cut to 150 ps so that its outputs land on the ramp's end.
+None gains more than 2%, so none is used: the points come from the clock
+edges and the slicer in the analog netlist, as 1.21 found.
+
+With the power-up ramp and the osc_en change of 1.21, a bench run at tt
+with its time limits raised by hand (signoff sim of the testmode bench)
+gave the first whole count: test_first ran to 86 us in 41 minutes of CPU,
+done rose, the count was 197 (-1.38% against 1.9975 MHz), the oscillation
+started 5.13 us after en and settled at 18.4 mV peak differential at BP1.
+en_first in the same run stopped with "timestep too small" at 29.56 us,
+0.6 ns after a clock edge, while the slicer decided; the stop is exactly
+repeatable from the deck (520 s of CPU to reach it). It is not the count
+readout or osc_en, which do not change there: with the counter's bridge
+reading a grounded node instead of the slicer, the deck ran past it, and
+with the bridge behind a unity controlled source it stopped at the same
+point. With the slicer output reaching the bridge through 2 kOhm and 20 fF
+(40 ps, a wire and a flip-flop's input) the deck ran past it to 32 us in
+597 s. The bench now reads the slicer that way, and its time limit is 65
+minutes (7 for the trim search and AC, about 41 for each pin order, which
+run side by side).
