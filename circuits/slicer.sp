@@ -20,9 +20,15 @@ xgate_nb  gmid  en    vss   vss  sg13_lv_nmos  w=2u    l=0.13u  as=0.68p   ad=0.
 * ------------------------------------------------------------------------------
 
 * tail and input pair
-xtail     tail  nclk  vdd   vdd  sg13_lv_pmos  w=4u    l=0.13u  as=1.36p   ad=1.36p   ps=8.68u  pd=8.68u  ; decision within 0.3 ns at ss
-xin_p     x1    inp   tail  vdd  sg13_lv_pmos  w=3u    l=0.25u  as=1.02p   ad=1.02p   ps=6.68u  pd=6.68u  ; 5 mV offset sigma, gate under 20 fF
-xin_n     x2    inn   tail  vdd  sg13_lv_pmos  w=3u    l=0.25u  as=1.02p   ad=1.02p   ps=6.68u  pd=6.68u  ; matches xin_p
+* BP1 sits near 0.48 V of common mode at ss_hot (1.08 V, 125 C). A 3 um pair
+* left too little |VGS| there and miscounted from 0.52 V; the 12 um pair
+* counts right up to 0.60 V at ss_hot and from 0.30 to 0.50 V at tt, ss_cold
+* and ff_cold (design notes), and its offset sigma is half the 3 um pair's
+* 5 mV. Its gates (3 um2 each, about 30 fF by hand) load every resonator
+* alike, against 28 pF of integrating capacitance.
+xtail     tail  nclk  vdd   vdd  sg13_lv_pmos  w=16u   l=0.13u  ng=4  as=4.64p  ad=4.64p  ps=34.32u  pd=34.32u  ; feeds the wide pair, little VDS at 1.08 V
+xin_p     x1    inp   tail  vdd  sg13_lv_pmos  w=12u   l=0.25u  ng=4  as=3.48p  ad=3.48p  ps=26.32u  pd=26.32u  ; low |VGS|: decides up to 0.60 V of common mode at ss_hot
+xin_n     x2    inn   tail  vdd  sg13_lv_pmos  w=12u   l=0.25u  ng=4  as=3.48p  ad=3.48p  ps=26.32u  pd=26.32u  ; matches xin_p
 
 * cross-coupled latch
 xlat_p1   o1    o2    x1    vdd  sg13_lv_pmos  w=2u    l=0.13u  as=0.68p   ad=0.68p   ps=4.68u  pd=4.68u  ; regeneration gm, minimum length

@@ -492,3 +492,21 @@ point. With the slicer output reaching the bridge through 2 kOhm and 20 fF
 597 s. The bench now reads the slicer that way, and its time limit is 65
 minutes (7 for the trim search and AC, about 41 for each pin order, which
 run side by side).
+
+1.24 Slicer miscount at ss_hot
+------------------------------
+
+With the bench's time limits raised by hand (signoff sim of the testmode
+bench, schematic), test_first at ss_hot ran to its end at code 28 and
+counted 217 against 195 for its own oscillation: BP1 ran at 1.9532 MHz
+(zero crossings from 34 to 86 us), 0.31% under the AC fc of 1.9593 MHz, so
+the count error of 10.8% came from the slicer, which toggled on samples of
++9 to +21 mV near the peaks. The slicer alone at ss_hot, fed a 22.7 mV
+peak differential sine at 1.953 MHz and clocked at 16 MHz, gave the right
+78 edges in 20 us for an input common mode of 0.48 V and 86 at 0.52 V, and
+lost edges at 0.60 V: its 3 um input pair had too little |VGS| left under
+a common mode that BP1 reaches at ss_hot (0.48 V in a scratch run of
+biquad 1 alone oscillating into the slicer). With the pair at 12 um in
+four fingers and the tail at 16 um, the slicer alone gives 78 edges from
+0.48 to 0.60 V at ss_hot and from 0.30 to 0.50 V at tt, ss_cold and
+ff_cold (scratch decks of the slicer alone, one per case).
