@@ -9,7 +9,7 @@ JOBS      ?= $(shell nproc)
 AC_TT     := build/signoff/denflf.sim.ac/spec/ac/tt
 PYTHON_EXE ?= python3
 
-.PHONY: all response test pytest signoff results cosim crossings layout layout-picture clean
+.PHONY: all response test pytest signoff results cosim crossings layout layout-picture flow clean
 
 all: response
 
@@ -59,6 +59,13 @@ layout:
 
 layout-picture: layout
 	klayout -zz -r layout/snapshot.py -rd gds=build/gds/biquad.gds -rd png=doc/biquad_layout.png
+
+# ------------------------------------------------------------------------------
+# OpenROAD flow of the test counter
+# ------------------------------------------------------------------------------
+
+flow:
+	python3 flow/run_flow.py --threads 2
 
 # ------------------------------------------------------------------------------
 # Verilated counter for d_cosim
