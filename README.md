@@ -106,6 +106,7 @@ The commands below run from the project root on a fresh machine.
 |---|---|
 | `make response` | runs the synthesis script (design/flf.py), builds the co-simulated counter, simulates the whole filter at tt with its trim search and writes doc/response_tt.png |
 | `make results RUN="..."` | rewrites the results tables of section 2 from the last sign-off runs in build/signoff, naming the run |
+| `make flow` | takes the test counter through the OpenROAD flow on ihp-sg13g2 (flow/) and prints its route violations and its setup and hold slack at the slow and fast corners with a 5% derate |
 | `make test` | runs the unit tests (pytest), draws the biquad, then runs `signoff run` whole on each configuration in signoff/ |
 
 CI runs `.ci/run`, which checks the tools, installs the Python packages of requirements.txt and calls `make test`.
@@ -127,6 +128,7 @@ The table below lists where each part of the IP lives.
 | circuits/ | hand-written SPICE subcircuits, one block a file: ota_gm (unit transconductor), ota_int, ota_osc and its level detector, biquad, bias, servo, slicer and the analog top denflf |
 | layout/ | the script that draws the biquad from the kit's PCells (`make layout`), and the script of its picture |
 | rtl/ | test_counter.sv, the test-mode sequencer and edge counter |
+| flow/ | the counter's OpenROAD flow configuration, constraints, its run script (run_flow.py) and the timing script of each corner |
 | benches/ | ngspice testbenches (whole filter, integrator, resonator, servo, start-up, test mode, CMFB loops, damping CM loop, transconductor families), the whole-filter bench library with the trim search (filter.py) and the measurement library (measure.py) |
 | design/ | FLF synthesis (flf.py), gm/ID tables (gmid.py), crossing runs (crossings.py), the README's results tables (results.py) and the response plot |
 | tests/ | pytest tests, the counter and reset testbenches, the planted faults and test inputs in tests/cases/ |
