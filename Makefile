@@ -8,8 +8,10 @@ CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS      ?= $(shell nproc)
 AC_TT     := build/signoff/denflf.sim.ac/spec/ac/tt
 PYTHON_EXE ?= python3
+MODEL_DIR  := build/model
+MODEL_OSDI := $(patsubst model/%.va,$(MODEL_DIR)/%.osdi,$(wildcard model/*.va))
 
-.PHONY: all response test pytest signoff results cosim crossings layout layout-picture flow clean
+.PHONY: all response test pytest signoff results cosim model crossings layout layout-picture flow clean
 
 all: response
 
@@ -28,7 +30,7 @@ response: cosim
 
 test: pytest signoff
 
-pytest:
+pytest: model
 	python3 -m pytest -q tests
 
 signoff: cosim layout
@@ -49,6 +51,16 @@ results:
 # passives, written to doc/crossings.rst
 crossings: cosim
 	python3 design/crossings.py
+
+# ------------------------------------------------------------------------------
+# Behavioural model
+# ------------------------------------------------------------------------------
+
+model: $(MODEL_OSDI)
+
+$(MODEL_DIR)/%.osdi: model/%.va
+	mkdir -p $(MODEL_DIR)
+	openvaf $< -o $@
 
 # ------------------------------------------------------------------------------
 # Layout of the biquad

@@ -1,0 +1,57 @@
+# ==============================================================================
+# test_model_run.py : behavioural model against known trends
+# ==============================================================================
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "model"))
+
+import run_model as r  # noqa: E402
+from parameters import MeasureError  # noqa: E402
+
+# ideal transconductors at the design point, no loss and no lag
+IDEAL = {
+    "gu": 376.52e-6, "gain": 1e6, "vlim": 0.25, "tint": 0.0,
+    "kd": 0.0760, "rd": 0.838, "td": 0.0, "ri": 0.95, "ti": 0.0, "rf": 0.95, "tf": 0.0,
+    "rs": 0.95, "ts": 0.0, "cint": 29.0e-12, "ccm": 2.0e-12, "ckick": 0.6e-12,
+}
+
+
+def run(tmp_path, name, **changes):
+    return r.figures(r.simulate({**IDEAL, **changes}, tmp_path / name))
+
+
+def test_ideal_model_centres_on_gm_over_c(tmp_path):
+    found = run(tmp_path, "ideal")
+    node = IDEAL["cint"] + IDEAL["ccm"] / 2 + IDEAL["ckick"] / 2
+    assert found["f0_1_mhz"] * 1e6 == pytest.approx(IDEAL["gu"] / (2 * 3.14159265 * node), rel=5e-3)
+    assert found["q0_2"] == pytest.approx(15.7, rel=0.03)
+
+
+def test_fc_follows_the_gm_scale(tmp_path):
+    low = run(tmp_path, "low")["fc_mhz"]
+    high = run(tmp_path, "high", gu=1.02 * IDEAL["gu"])["fc_mhz"]
+    assert high / low == pytest.approx(1.02, rel=5e-4)
+
+
+def test_integrator_lag_raises_q0_and_loss_lowers_it(tmp_path):
+    ideal = run(tmp_path, "ideal")["q0_2"]
+    assert run(tmp_path, "lag", tint=4e-10)["q0_2"] > 1.05 * ideal
+    assert run(tmp_path, "loss", gain=300.0)["q0_2"] < 0.95 * ideal
+
+
+def test_overrides_reject_unknown_and_garbled(tmp_path):
+    with pytest.raises(MeasureError, match="not a model parameter"):
+        r.overrides(["gmu=1"], dict(IDEAL))
+    with pytest.raises(MeasureError, match="not a number"):
+        r.overrides(["gain=1e3x"], dict(IDEAL))
+
+
+def test_missing_bench_output_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no integrator output"):
+        r.bench_text([tmp_path], "integrator", "tt")
