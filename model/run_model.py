@@ -79,7 +79,7 @@ def overrides(items, values):
 # ------------------------------------------------------------------------------
 
 def simulate(values, folder):
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     if not OSDI.is_file():
         raise MeasureError(f"{OSDI} is missing: run make model")

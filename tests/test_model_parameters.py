@@ -129,7 +129,7 @@ def test_integrator_loss_lag_rejects_no_gain():
 
 
 def test_family_parameters_from_bench_output():
-    figures = p.read_figures((CASES / "family_tt.txt").read_text())
+    figures = p.read_figures((CASES / "model_blocks" / "spec" / "family" / "tt" / "command.log").read_text())
     members = [member for group in p.FAMILIES.values() for member in group]
     placed = {member: 0.1 for member in members}
     design = {member: 0.095 for member in members}
@@ -142,7 +142,7 @@ def test_family_parameters_from_bench_output():
 
 
 def test_family_parameters_rejects_missing_member():
-    figures = p.read_figures((CASES / "family_tt.txt").read_text())
+    figures = p.read_figures((CASES / "model_blocks" / "spec" / "family" / "tt" / "command.log").read_text())
     del figures["gf3_lag_mrad"]
     members = [member for group in p.FAMILIES.values() for member in group]
     with pytest.raises(MeasureError, match="gf3_lag_mrad"):

@@ -2,6 +2,9 @@
 # test_model_run.py : behavioural model against known trends
 # ==============================================================================
 
+import math
+import re
+import shutil
 import sys
 from pathlib import Path
 
@@ -12,6 +15,7 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "model"))
 
 import run_model as r  # noqa: E402
+import family  # noqa: E402
 from parameters import MeasureError  # noqa: E402
 
 # ideal transconductors at the design point, no loss and no lag
@@ -28,8 +32,10 @@ def run(tmp_path, name, **changes):
 
 def test_ideal_model_centres_on_gm_over_c(tmp_path):
     found = run(tmp_path, "ideal")
-    node = IDEAL["cint"] + IDEAL["ccm"] / 2 + IDEAL["ckick"] / 2
-    assert found["f0_1_mhz"] * 1e6 == pytest.approx(IDEAL["gu"] / (2 * 3.14159265 * node), rel=5e-3)
+    lowpass = IDEAL["cint"] + IDEAL["ccm"] / 2
+    bandpass = lowpass + IDEAL["ckick"] / 2
+    f0 = IDEAL["gu"] / (2 * math.pi * math.sqrt(lowpass * bandpass))
+    assert found["f0_2_mhz"] * 1e6 == pytest.approx(f0, rel=1e-3)
     assert found["q0_2"] == pytest.approx(15.7, rel=0.03)
 
 
@@ -55,3 +61,34 @@ def test_overrides_reject_unknown_and_garbled(tmp_path):
 def test_missing_bench_output_fails(tmp_path):
     with pytest.raises(MeasureError, match="no integrator output"):
         r.bench_text([tmp_path], "integrator", "tt")
+
+
+# ------------------------------------------------------------------------------
+# Parameter set from bench output
+# ------------------------------------------------------------------------------
+
+def test_parameter_set_from_bench_folders():
+    values = r.parameter_set([CASES / "model_blocks"], 8)
+    assert values["gu"] == pytest.approx((300e-6 * 400e-6) ** 0.5)
+    assert values["cint"] == pytest.approx(400e-6 / (2 * math.pi * 2e6) - r.CCM / 2, rel=2e-3)
+    assert values["gain"] == pytest.approx(1000.0)
+    assert values["tint"] == pytest.approx(math.tan(math.atan(1e-3) + 5e-3) / (2 * math.pi * r.p.F0))
+    assert values["rd"] == pytest.approx(0.95276)
+    assert 0.25 < values["vlim"] < 0.35
+
+
+def test_parameter_set_needs_every_bench(tmp_path):
+    shutil.copytree(CASES / "model_blocks", tmp_path / "blocks")
+    (tmp_path / "blocks" / "spec" / "family" / "tt" / "command.log").unlink()
+    with pytest.raises(MeasureError, match="no family output"):
+        r.parameter_set([tmp_path / "blocks"], 8)
+
+
+def test_model_netlist_carries_the_circuit_ratios():
+    placed = family.netlist_ratios()
+    deck = (ROOT / "model" / "denflf_model.sp").read_text()
+    for name, k in placed.items():
+        if name == "xd":
+            assert re.search(rf"\.subckt model_biquad .*\bkd={k:.4f}\b", deck), name
+        else:
+            assert re.search(rf"(?m)^n{name[1:]} .* gm={{{k:.5f}\*", deck), name

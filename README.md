@@ -108,6 +108,8 @@ The commands below run from the project root on a fresh machine.
 | `make results RUN="..."` | rewrites the results tables of section 2 from the last sign-off runs in build/signoff, naming the run |
 | `make flow` | takes the test counter through the OpenROAD flow on ihp-sg13g2 (flow/) and prints its route violations and its setup and hold slack at the slow and fast corners with a 5% derate |
 | `make test` | runs the unit tests (pytest), draws the biquad, then runs `signoff run` whole on each configuration in signoff/ |
+| `make model` | compiles the Verilog-A transconductor of model/ with OpenVAF into build/model/ |
+| `python3 model/run_model.py --blocks DIR... --transistors DIR` | runs the model's AC with parameters from the integrator, family and unitgm bench folders of `signoff sim` at the ac bench's code, and prints its fc, ripple and Q0 beside the transistors' |
 
 CI runs `.ci/run`, which checks the tools, installs the Python packages of requirements.txt and calls `make test`.
 
@@ -131,5 +133,6 @@ The table below lists where each part of the IP lives.
 | flow/ | the counter's OpenROAD flow configuration, constraints, its run script (run_flow.py) and the timing script of each corner |
 | benches/ | ngspice testbenches (whole filter, integrator, resonator, servo, start-up, test mode, CMFB loops, damping CM loop, transconductor families), the whole-filter bench library with the trim search (filter.py) and the measurement library (measure.py) |
 | design/ | FLF synthesis (flf.py), gm/ID tables (gmid.py), crossing runs (crossings.py), the README's results tables (results.py) and the response plot |
+| model/ | the behavioural transconductor (gm_ota.va), the model netlist of the filter, its parameter extraction and its AC run |
 | tests/ | pytest tests, the counter and reset testbenches, the planted faults and test inputs in tests/cases/ |
 | doc/ | design review, design notes, the crossing runs (crossings.rst) and the layout picture |
