@@ -510,3 +510,41 @@ biquad 1 alone oscillating into the slicer). With the pair at 12 um in
 four fingers and the tail at 16 um, the slicer alone gives 78 edges from
 0.48 to 0.60 V at ss_hot and from 0.30 to 0.50 V at tt, ss_cold and
 ff_cold (scratch decks of the slicer alone, one per case).
+
+1.25 Integrator gain at ss_hot
+------------------------------
+
+The integrator bench (signoff sim of the integrator bench, schematic) gave
+54.4 dB of DC gain at ss_hot and code 28, under the 60 dB of the
+integrator_gain row. The tails xtp/xtn were 15 mV into triode there, but
+they do not set the differential gain: with the input common mode lowered
+by 60 mV in the bench's own AC deck, which left the tails 42 mV in
+saturation, the gain moved by less than 0.1 dB. The loss is in the cascode
+boosters. The operating point at ss_hot puts xb1p 7 mV into triode (VSD
+0.208 V against a VDSAT of 0.214 V), because its VSD is about its own
+|VGS| less the NMOS cascode's VGS and both carry the high current of code
+28. Its output conductance rose from 8.4 uS at tt to 21.5 uS, and the
+booster's gain at the folding node fell from 16.8 to 10.0.
+
+The bodies of the boosters' input pairs (xb1p, xb2p, xb1n, xb2n) were
+moved from their sources to vdd, so that the body effect raises |VTH| and
+xb1p keeps 44 mV of saturation margin at ss_hot. No size was changed.
+The bench's figures before and after are given in the table below.
+
+========  ================  ================  ===================  ===================
+corner    gain before (dB)  gain after (dB)   phase before (mrad)  phase after (mrad)
+========  ================  ================  ===================  ===================
+tt        63.26             64.85             -5.31                -5.41
+ss_hot    54.37             57.46             -4.45                -4.96
+ss_cold   62.73             64.11             -4.50                -4.60
+ff_cold   69.01             70.01             -5.66                -5.70
+========  ================  ================  ===================  ===================
+
+The folding sinks' margin rose by 0.3 to 1.2 mV (62.8 mV at ss_hot,
+31.3 mV at ss_cold, 42.1 mV at ff_cold). The row still misses at
+ss_hot by 2.5 dB. The rest is the NMOS side's output resistance, where the
+cascode's own gain at 125 C is 16 and the booster's self-cascoded loads
+(xb3p over xb5p, the lower device in deep triode) limit the booster to
+about 17. In a scratch run of the same deck, the loads at L = 2 um as well
+gave 58.3 dB at ss_hot, and a longer booster pair gave no gain and up to
+1 mrad more phase lag.
