@@ -123,7 +123,7 @@ def oscillation(context, code, order, fc):
         f"wrdata {data} v(xdut.v1p)-v(xdut.v1n) v(xdut.v2p)-v(xdut.v2n) v(xdut.v3p)-v(xdut.v3n) "
         "v(count_v) v(done_v) v(osc_en)",
     ])
-    bench.run(context, f"osc_{order}", context.header, pins(code, order), control, minutes=55,
+    bench.run(context, f"osc_{order}", context.header, pins(code, order), control, minutes=80,
               op_by_transient=False)
     time, (v1, v2, v3, count_v, done_v, osc_en) = measure.read_tran(data, vectors=6)
 

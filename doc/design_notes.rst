@@ -548,3 +548,24 @@ cascode's own gain at 125 C is 16 and the booster's self-cascoded loads
 about 17. In a scratch run of the same deck, the loads at L = 2 um as well
 gave 58.3 dB at ss_hot, and a longer booster pair gave no gain and up to
 1 mrad more phase lag.
+
+With the change, signoff sim of the ac and servo benches at the four
+corners (schematic, trimmed codes 16, 28, 28 and 3) gave a ripple of
+0.48, 0.71, 0.54 and 0.45 dB at tt, ss_hot, ss_cold and ff_cold, an fc
+error of -0.57, -1.93, -2.04 and +0.56%, Q0 of biquads 2 and 3 from 15.35
+to 15.96, and servo phase margins of 72.6 to 78.4 deg. A signoff run of
+denflf_biquad on the redrawn biquad passed (DRC, LVS and the extracted
+Q0).
+
+1.26 Test-mode runs with the wider slicer pair
+----------------------------------------------
+
+The testmode bench was run once at each corner away from tt with the 12 um
+slicer pair (signoff sim, schematic, test_first, the bench's own time
+limits). At ss_cold it finished for the first time: code 28, count 195,
+done set, count error -0.36% against the AC fc of 1.957 MHz, start 5.13 us
+and 19.3 mV peak at BP1. At ss_hot it stopped with "timestep too small" at
+69.25 us of its 86 us, inside the count window. Its last steps logged a
+singular matrix at an internal node of the rppd in the idle level detector
+of biquad 2 (xb2.xt.xrf2), a node that holds no capacitance, so it is
+taken as a sign of the step falling towards zero rather than its cause.
