@@ -11,7 +11,7 @@ PYTHON_EXE ?= python3
 MODEL_DIR  := build/model
 MODEL_OSDI := $(patsubst model/%.va,$(MODEL_DIR)/%.osdi,$(wildcard model/*.va))
 
-.PHONY: all response test pytest signoff results cosim model crossings layout layout-picture flow clean
+.PHONY: all response test pytest signoff results curves cosim model crossings layout layout-picture flow clean
 
 all: response
 
@@ -22,7 +22,7 @@ all: response
 response: cosim
 	python3 design/flf.py --plot doc/flf_ideal.png
 	signoff sim signoff/denflf.toml ac --corner tt --samples 0
-	python3 design/plot_response.py $(AC_TT)/ac_trimmed.txt doc/response_tt.png
+	python3 design/plot_response.py doc/response_tt.png $(AC_TT)/ac_trimmed.txt --title "denflf at tt, trimmed, schematic"
 
 # ------------------------------------------------------------------------------
 # Tests: unit tests, then sign-off on every configuration
@@ -39,9 +39,10 @@ signoff: cosim layout
 	    signoff run $$config -j $(JOBS) || exit 1; \
 	done
 
-# the README's results tables from the last sign-off runs; RUN names them
+# the README's and datasheet's results tables from the last sign-off runs;
+# RUN names them
 results:
-	python3 design/results.py $(patsubst signoff/%.toml,build/signoff/%,$(CONFIGS)) --run "$(RUN)" --readme README.md
+	python3 design/results.py $(patsubst signoff/%.toml,build/signoff/%,$(CONFIGS)) --run "$(RUN)" --readme README.md --datasheet doc/datasheet.rst
 
 # ------------------------------------------------------------------------------
 # Records too long for CI
@@ -49,6 +50,11 @@ results:
 
 # block benches at ff 125 C 1.08 V, ss with bcs passives and ff with wcs
 # passives, written to doc/crossings.rst
+# datasheet curves from the ac bench of the last sign-off run
+curves:
+	python3 design/plot_response.py doc/response_corners.png \
+	    $(foreach corner,tt ss_hot ss_cold ff_cold,build/signoff/denflf/spec/ac/$(corner)/ac_trimmed.txt)
+
 crossings: cosim
 	python3 design/crossings.py
 

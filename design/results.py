@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# results.py : results tables of the README from signoff runs
+# results.py : results tables of the README and datasheet
 # ==============================================================================
 
 import argparse
@@ -16,6 +16,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 BEGIN = "<!-- results: begin -->"
 END = "<!-- results: end -->"
+SHEET_BEGIN = ".. results: begin"
+SHEET_END = ".. results: end"
 
 # bench figures shown beside the rows: bench, figure, label
 FIGURES = [
@@ -209,6 +211,59 @@ def mismatch_table(runs):
     return lines
 
 
+def margin(spec, value):
+    """Room left inside the limit, negative outside it; the nearer bound counts."""
+    room = []
+    if "min" in spec:
+        room.append(value - spec["min"])
+    if "max" in spec:
+        room.append(spec["max"] - value)
+    if not room:
+        raise ResultsError(f"row {spec['name']} has no bound")
+    return min(room)
+
+
+def worst_margin(spec, cells):
+    """(where, margin) of the corner with the least room, or None without values."""
+    if not cells:
+        return None
+    where = min(cells, key=lambda where: margin(spec, cells[where]["value"]))
+    return where, margin(spec, cells[where]["value"])
+
+
+def sheet_table(run):
+    """The rows of one run as an RST list-table, with the worst margin."""
+    by_row = {}
+    for row in run["values"]:
+        by_row.setdefault(row["row"], {})[row["where"]] = row
+    corners = [where for where in CORNERS if any(where in cells for cells in by_row.values())]
+    header = ["row", "limit", *corners, "worst margin", "from", "status"]
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    body = [header]
+    for name, spec in run["limits"].items():
+        cells = by_row.get(name, {})
+        worst = worst_margin(spec, cells)
+        sources = sorted({SOURCE.get(cell["netlist"], cell["netlist"]) for cell in cells.values()})
+        body.append([name, limit_text(spec),
+                     *(number(cells[where]["value"]) if where in cells else "" for where in corners),
+                     "" if worst is None else f"{number(worst[1])} ({worst[0]})",
+                     ", ".join(sources), status_text(run["items"].get(name), spec, run["notes"])])
+    for cells in body:
+        lines.append(f"   * - {cells[0]}")
+        lines += [f"     - {cell}" if cell else "     -" for cell in cells[1:]]
+    return lines
+
+
+def sheet(runs, run_name):
+    lines = [f"The tables below are written by design/results.py from {run_name}. The worst "
+             "margin is the room left inside the limit at the corner nearest to it, negative "
+             "where the row is missed.", ""]
+    for run in runs:
+        lines += [f"The rows of {run['name']} (verdict {run['verdict']}) are these.", ""]
+        lines += sheet_table(run) + [""]
+    return "\n".join(lines)
+
+
 def document(runs, run_name):
     lines = [f"The tables below are written by design/results.py from {run_name}. The column 'from' "
              "says whether a row was judged on the schematic or on the extracted layout.", ""]
@@ -224,12 +279,12 @@ def document(runs, run_name):
     return "\n".join(lines)
 
 
-def replace_section(text, body):
-    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
-        raise ResultsError(f"the README needs one '{BEGIN}' line before one '{END}' line")
-    head, rest = text.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    return f"{head}{BEGIN}\n{body}\n{END}{tail}"
+def replace_section(text, body, begin=BEGIN, end=END):
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise ResultsError(f"the file needs one '{begin}' line before one '{end}' line")
+    head, rest = text.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    return f"{head}{begin}\n{body}\n{end}{tail}"
 
 
 def main(argv=None):
@@ -237,14 +292,19 @@ def main(argv=None):
     parser.add_argument("runs", nargs="+", help="run folders, build/signoff/NAME")
     parser.add_argument("--run", required=True, help="what made the runs, e.g. 'the CI run of commit abc1234'")
     parser.add_argument("--readme", help="rewrite this file between its results markers (default: print)")
+    parser.add_argument("--datasheet", help="rewrite this RST file between its results markers as well")
     args = parser.parse_args(argv)
     try:
-        body = document([read_run(folder) for folder in args.runs], args.run)
+        runs = [read_run(folder) for folder in args.runs]
+        body = document(runs, args.run)
         if args.readme:
             path = Path(args.readme)
             path.write_text(replace_section(path.read_text(), body))
         else:
             print(body)
+        if args.datasheet:
+            path = Path(args.datasheet)
+            path.write_text(replace_section(path.read_text(), "\n" + sheet(runs, args.run), SHEET_BEGIN, SHEET_END))
     except ResultsError as error:
         print(f"results: {error}", file=sys.stderr)
         return 1

@@ -59,9 +59,45 @@ def test_readme_section_replaced(tmp_path):
     assert text.startswith("# demo") and text.rstrip().endswith("## Use")
 
 
+def test_margin_inside_and_outside_each_bound():
+    assert results.margin({"name": "low", "max": 1.0}, 0.8) == pytest.approx(0.2)
+    assert results.margin({"name": "low", "max": 1.0}, 1.3) == pytest.approx(-0.3)
+    assert results.margin({"name": "high", "min": 60}, 57.5) == pytest.approx(-2.5)
+    assert results.margin({"name": "both", "min": -3, "max": 3}, -2.5) == pytest.approx(0.5)
+    assert results.margin({"name": "both", "min": -3, "max": 3}, 2.0) == pytest.approx(1.0)
+
+
+def test_worst_margin_in_both_orders():
+    spec = {"name": "fc_error", "min": -3, "max": 3}
+    cells = {"tt": {"value": -0.64}, "ss_hot": {"value": -3.5}}
+    assert results.worst_margin(spec, cells) == ("ss_hot", pytest.approx(-0.5))
+    swapped = {"tt": {"value": -3.5}, "ss_hot": {"value": -0.64}}
+    assert results.worst_margin(spec, swapped) == ("tt", pytest.approx(-0.5))
+    assert results.worst_margin(spec, {}) is None
+
+
+def test_datasheet_rows_with_worst_margin(tmp_path):
+    lines = results.sheet_table(demo_run())
+    text = "\n".join(lines)
+    assert lines[0] == ".. list-table::"
+    assert "   * - fc_error\n     - -3 to 3 %\n     - -0.64\n     - -3.5\n     - -0.5 (ss_hot)" in text
+    assert "   * - ripple\n     - at most 1 dB\n     - 0.45\n     - 0.8\n     - 0.2 (ss_hot)" in text
+    sheet = tmp_path / "datasheet.rst"
+    sheet.write_text(f"Sheet\n=====\n\n{results.SHEET_BEGIN}\nold\n{results.SHEET_END}\n\nEnd\n")
+    assert results.main([str(CASE / "run"), "--run", "a test", "--datasheet", str(sheet)]) == 1
+    text = results.replace_section(sheet.read_text(), "\n" + results.sheet([demo_run()], "a test"),
+                                   results.SHEET_BEGIN, results.SHEET_END)
+    assert "old" not in text and "from a test." in text and text.rstrip().endswith("End")
+
+
 # ------------------------------------------------------------------------------
 # Bad inputs
 # ------------------------------------------------------------------------------
+
+def test_row_without_bound_fails():
+    with pytest.raises(results.ResultsError, match="no bound"):
+        results.margin({"name": "loose"}, 1.0)
+
 
 def test_missing_report_fails(tmp_path):
     with pytest.raises(results.ResultsError):
@@ -82,6 +118,11 @@ def test_report_without_spec_fails(tmp_path):
     (tmp_path / "run" / "report.json").write_text(json.dumps({"verdict": "PASS", "checks": {}}))
     with pytest.raises(results.ResultsError, match="spec check"):
         demo_run(tmp_path / "run")
+
+
+def test_datasheet_without_markers_fails():
+    with pytest.raises(results.ResultsError):
+        results.replace_section("Sheet\n=====\n", "table", results.SHEET_BEGIN, results.SHEET_END)
 
 
 def test_readme_without_markers_fails():

@@ -22,6 +22,8 @@ The signal flows from the mixer pins through g_in into biquad 1, and from each r
 
 Every whole-filter figure comes from the schematic (transistors, no layout). The biquad's Q0 comes from its extracted layout (capacitance only), at the code of a trim search on its schematic. The benches that need a trimmed filter run their own trim search at 27 C and 1.2 V with the corner's process and passives, then measure at the corner. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C, wcs passives), ss_cold (1.08 V, -40 C, wcs) and ff_cold (1.32 V, -40 C, bcs).
 
+The datasheet (doc/datasheet.rst) gives the same rows with their margins, the pins, the tester's trim procedure and the curves.
+
 <!-- results: begin -->
 The tables below are written by design/results.py from the clean-clone CI run of commit 81a55b3 (`CI=true bash .ci/run`). The column 'from' says whether a row was judged on the schematic or on the extracted layout.
 
@@ -105,7 +107,8 @@ The commands below run from the project root on a fresh machine.
 | command | what it does |
 |---|---|
 | `make response` | runs the synthesis script (design/flf.py), builds the co-simulated counter, simulates the whole filter at tt with its trim search and writes doc/response_tt.png |
-| `make results RUN="..."` | rewrites the results tables of section 2 from the last sign-off runs in build/signoff, naming the run |
+| `make results RUN="..."` | rewrites the results tables of section 2 and of the datasheet from the last sign-off runs in build/signoff, naming the run |
+| `make curves` | plots the trimmed response at the four corners from the last sign-off run into doc/response_corners.png |
 | `make flow` | takes the test counter through the OpenROAD flow on ihp-sg13g2 (flow/) and prints its route violations and its setup and hold slack at the slow and fast corners with a 5% derate |
 | `make test` | runs the unit tests (pytest), draws the biquad, then runs `signoff run` whole on each configuration in signoff/ |
 | `make model` | compiles the Verilog-A transconductor of model/ with OpenVAF into build/model/ |
@@ -135,4 +138,4 @@ The table below lists where each part of the IP lives.
 | design/ | FLF synthesis (flf.py), gm/ID tables (gmid.py), crossing runs (crossings.py), the README's results tables (results.py) and the response plot |
 | model/ | the behavioural transconductor (gm_ota.va), the model netlist of the filter, its parameter extraction and its AC run |
 | tests/ | pytest tests, the counter and reset testbenches, the planted faults and test inputs in tests/cases/ |
-| doc/ | design review, design notes, the crossing runs (crossings.rst) and the layout picture |
+| doc/ | the datasheet, design review, design notes, the crossing runs (crossings.rst), the response plot and the layout picture |
