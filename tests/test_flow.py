@@ -73,12 +73,16 @@ def test_slack_unreadable_fails(name):
 # Script
 # ------------------------------------------------------------------------------
 
-def test_script_without_layout_fails(tmp_path):
-    result = subprocess.run(
-        [sys.executable, str(ROOT / "flow" / "run_flow.py"), "--reuse", "--work", str(tmp_path)],
+def reuse(work):
+    return subprocess.run(
+        [sys.executable, str(ROOT / "flow" / "run_flow.py"), "--reuse", "--work", str(work)],
         capture_output=True,
         text=True,
     )
+
+
+def test_script_without_layout_fails(tmp_path):
+    result = reuse(tmp_path)
     assert result.returncode != 0
     assert "=" not in result.stdout
 
@@ -87,10 +91,6 @@ def test_script_without_timing_fails(tmp_path):
     logs = tmp_path / "logs" / "ihp-sg13g2" / "test_counter" / "base"
     logs.mkdir(parents=True)
     (logs / "5_2_route.log").write_text(case("route_clean.log"))
-    result = subprocess.run(
-        [sys.executable, str(ROOT / "flow" / "run_flow.py"), "--reuse", "--work", str(tmp_path)],
-        capture_output=True,
-        text=True,
-    )
+    result = reuse(tmp_path)
     assert result.returncode != 0
     assert "route_violations" not in result.stdout
