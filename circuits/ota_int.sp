@@ -87,19 +87,17 @@ xncn outn gcn  foldn vss sg13_lv_nmos w=200u l=0.7u ng=40  as=58p   ad=58p   ps=
 * ------------------------------------------------------------------------------
 * 8 I_u each: the booster's bandwidth against the cascode's gate sets the lag
 * that the folding node adds at f0 (1.3 mrad less than at 4 I_u at ff_cold);
-* self-cascoded NMOS loads double its gain. The input pairs' bodies are at
-* vdd: the higher |VTH| keeps xb1p/xb1n saturated under gcp at ss_hot,
-* where with body at source they were 7 mV into triode and cut A to 10
+* self-cascoded NMOS loads double its gain
 xbtp btp vbp   vdd vdd sg13_lv_pmos w=160u l=1u ng=32 as=46.4p ad=46.4p ps=338.6u pd=338.6u
-xb1p gcp foldp btp vdd sg13_lv_pmos w=32u  l=1u ng=16 as=9.28p ad=9.28p ps=73.3u  pd=73.3u
-xb2p bdp vref  btp vdd sg13_lv_pmos w=32u  l=1u ng=16 as=9.28p ad=9.28p ps=73.3u  pd=73.3u
+xb1p gcp foldp btp btp sg13_lv_pmos w=32u  l=1u ng=16 as=9.28p ad=9.28p ps=73.3u  pd=73.3u
+xb2p bdp vref  btp btp sg13_lv_pmos w=32u  l=1u ng=16 as=9.28p ad=9.28p ps=73.3u  pd=73.3u
 xb3p gcp bdp   b3p vss sg13_lv_nmos w=8u   l=1u ng=8  as=2.32p ad=2.32p ps=20.6u  pd=20.6u
 xb5p b3p bdp   vss vss sg13_lv_nmos w=32u  l=1u ng=8  as=9.28p ad=9.28p ps=68.6u  pd=68.6u
 xb4p bdp bdp   b4p vss sg13_lv_nmos w=8u   l=1u ng=8  as=2.32p ad=2.32p ps=20.6u  pd=20.6u
 xb6p b4p bdp   vss vss sg13_lv_nmos w=32u  l=1u ng=8  as=9.28p ad=9.28p ps=68.6u  pd=68.6u
 xbtn btn vbp   vdd vdd sg13_lv_pmos w=160u l=1u ng=32 as=46.4p ad=46.4p ps=338.6u pd=338.6u
-xb1n gcn foldn btn vdd sg13_lv_pmos w=32u  l=1u ng=16 as=9.28p ad=9.28p ps=73.3u  pd=73.3u
-xb2n bdn vref  btn vdd sg13_lv_pmos w=32u  l=1u ng=16 as=9.28p ad=9.28p ps=73.3u  pd=73.3u
+xb1n gcn foldn btn btn sg13_lv_pmos w=32u  l=1u ng=16 as=9.28p ad=9.28p ps=73.3u  pd=73.3u
+xb2n bdn vref  btn btn sg13_lv_pmos w=32u  l=1u ng=16 as=9.28p ad=9.28p ps=73.3u  pd=73.3u
 xb3n gcn bdn   b3n vss sg13_lv_nmos w=8u   l=1u ng=8  as=2.32p ad=2.32p ps=20.6u  pd=20.6u
 xb5n b3n bdn   vss vss sg13_lv_nmos w=32u  l=1u ng=8  as=9.28p ad=9.28p ps=68.6u  pd=68.6u
 xb4n bdn bdn   b4n vss sg13_lv_nmos w=8u   l=1u ng=8  as=2.32p ad=2.32p ps=20.6u  pd=20.6u

@@ -529,7 +529,8 @@ booster's gain at the folding node fell from 16.8 to 10.0.
 The bodies of the boosters' input pairs (xb1p, xb2p, xb1n, xb2n) were
 moved from their sources to vdd, so that the body effect raises |VTH| and
 xb1p keeps 44 mV of saturation margin at ss_hot. No size was changed.
-The bench's figures before and after are given in the table below.
+The bench's figures before and after are given in the table below
+(integrator bench, schematic).
 
 ========  ================  ================  ===================  ===================
 corner    gain before (dB)  gain after (dB)   phase before (mrad)  phase after (mrad)
@@ -554,8 +555,14 @@ corners (schematic, trimmed codes 16, 28, 28 and 3) gave a ripple of
 0.48, 0.71, 0.54 and 0.45 dB at tt, ss_hot, ss_cold and ff_cold, an fc
 error of -0.57, -1.93, -2.04 and +0.56%, Q0 of biquads 2 and 3 from 15.35
 to 15.96, and servo phase margins of 72.6 to 78.4 deg. A signoff run of
-denflf_biquad on the redrawn biquad passed (DRC, LVS and the extracted
-Q0).
+denflf_biquad with the change passed (DRC, LVS and the extracted Q0).
+
+The clean-clone CI run of commit 49b0d35 then lost the oscillator bench at
+tt: the operating point of biquad 1 alone with the bias and servo failed in
+gmin stepping, source stepping and the transient operating point, so the
+row osc_pull had no value there. The change was taken back until that
+bench starts from a supply ramp as the test-mode bench does, and the
+integrator_gain row stays pending at 54.4 dB.
 
 1.26 Test-mode runs with the wider slicer pair
 ----------------------------------------------
@@ -569,3 +576,26 @@ and 19.3 mV peak at BP1. At ss_hot it stopped with "timestep too small" at
 singular matrix at an internal node of the rppd in the idle level detector
 of biquad 2 (xb2.xt.xrf2), a node that holds no capacitance, so it is
 taken as a sign of the step falling towards zero rather than its cause.
+
+1.27 Test-mode stops at the slicer's decision
+---------------------------------------------
+
+In the clean-clone CI run of commit 49b0d35 (schematic) the test_first order
+finished at three corners: count 198 with done at tt (read from its
+waveform, because the bench stops on the other order), 195 at ss_cold
+(-0.35%) and 200 at ff_cold (-0.43%), each starting 5.13 us after osc_en.
+en_first at tt stopped with "timestep too small" at 23.688 us and
+test_first at ss_hot at 51.501 us. Every stop of this kind so far lies 0.6
+to 0.8 ns after a rising edge of clk_ref, while the slicer regenerates.
+
+Three changes were tried on copies of the stopping decks. Pulling the
+tails' and CMFB tails' sources of ota_gm to vss when off (four 0.5 um
+NMOS each, which the biquad layout took with DRC and LVS clean) carried
+the tt en_first deck past its stop to 32 us, but the ss_hot deck then
+stopped earlier, at 29.313 us. On that ss_hot deck, slicer thresholds of
+0.3 and 0.7 vdd at the counter's bridge, and two minimum CMOS inverters in
+place of the RC between the slicer and the bridge, both stopped at exactly
+29.313 us again. The bridge is therefore not the cause, and the stop lies in
+the analog circuit at the latch's decision. None of the three is in the
+design.
+
