@@ -121,7 +121,370 @@ signoff/pending.
 
 .. results: begin
 
-The tables are written by ``make results`` from a sign-off run.
+The tables below are written by design/results.py from the clean-clone CI run of commit a45d9f8 (`CI=true bash .ci/run`). The worst margin is the room left inside the limit at the corner nearest to it, negative where the row is missed.
+
+The rows of denflf (verdict OPEN) are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - worst margin
+     - from
+     - status
+   * - ripple
+     - at most 1 dB
+     - 0.4809
+     - 0.7916
+     - 0.5529
+     - 0.4513
+     - 0.2084 (ss_hot)
+     - schematic
+     - met
+   * - atten_0p6
+     - at least 30 dB
+     - 46.09
+     - 45.43
+     - 45.5
+     - 46.35
+     - 15.43 (ss_hot)
+     - schematic
+     - met
+   * - fc_error
+     - -3 to 3 %
+     - -0.575
+     - -1.913
+     - -2.029
+     - 0.5585
+     - 0.9708 (ss_cold)
+     - schematic
+     - met
+   * - gain_typ
+     - -1 to 1 dB
+     - -0.08633
+     -
+     -
+     -
+     - 0.9137 (tt)
+     - schematic
+     - met
+   * - ripple_mismatch
+     - at most 1 dB
+     -
+     -
+     -
+     -
+     - 0.2221 (tt sample 1)
+     - schematic
+     - met
+   * - ripple_stretch
+     - at most 0.2 dB
+     - 0.4809
+     -
+     -
+     -
+     - -0.2809 (tt)
+     - schematic
+     - missed (stretch)
+   * - atten_stretch
+     - at least 40 dB
+     - 46.09
+     - 45.43
+     - 45.5
+     - 46.35
+     - 5.432 (ss_hot)
+     - schematic
+     - met (stretch)
+   * - thd
+     - at most -32 dB
+     - -47.84
+     - -57.57
+     - -46.24
+     - -39.48
+     - 7.478 (ff_cold)
+     - schematic
+     - met
+   * - tone_gain
+     - -2 to 2 dB
+     - -1.283
+     - -1.472
+     - -1.538
+     - -2.335
+     - -0.3348 (ff_cold)
+     - schematic
+     - missed, pending
+   * - cmfb_integrator
+     - at least 55 deg
+     -
+     -
+     -
+     -
+     -
+     -
+     - no value, pending
+   * - cmfb_damping
+     - at least 55 deg
+     -
+     -
+     -
+     -
+     -
+     -
+     - no value, pending
+   * - cmfb_input
+     - at least 55 deg
+     -
+     -
+     -
+     -
+     -
+     -
+     - no value, pending
+   * - cmfb_feedback
+     - at least 55 deg
+     -
+     -
+     -
+     -
+     -
+     -
+     - no value, pending
+   * - cmfb_summing
+     - at least 55 deg
+     -
+     -
+     -
+     -
+     -
+     -
+     - no value, pending
+   * - bias_start
+     - at most 5 us
+     - 2.283
+     - 3.253
+     - 3.628
+     - 3.683
+     - 1.317 (ff_cold)
+     - schematic
+     - met
+   * - osc_start
+     - at most 20 us
+     -
+     -
+     -
+     -
+     -
+     -
+     - no value, pending
+   * - count_error
+     - -2 to 2 %
+     -
+     -
+     -
+     -
+     -
+     -
+     - no value, pending
+   * - power
+     - at most 7 mW
+     - 6.227
+     -
+     -
+     -
+     - 0.7726 (tt)
+     - schematic
+     - met
+   * - model_fc
+     - -1 to 1 %
+     -
+     -
+     -
+     -
+     -
+     -
+     - missed, pending
+   * - counter_bench
+     - at most 0
+     -
+     -
+     -
+     -
+     -
+     -
+     - missed, pending
+   * - counter_reset
+     - at most 0
+     - 0
+     -
+     -
+     -
+     - 0 (tt)
+     - RTL
+     - met
+   * - flow_route
+     - at most 0
+     - 0
+     -
+     -
+     -
+     - 0 (tt)
+     - RTL
+     - met
+   * - flow_setup_slow
+     - at least 0 ns
+     - 48.77
+     -
+     -
+     -
+     - 48.77 (tt)
+     - RTL
+     - met
+   * - flow_hold_slow
+     - at least 0 ns
+     - 0.3818
+     -
+     -
+     -
+     - 0.3818 (tt)
+     - RTL
+     - met
+   * - flow_setup_fast
+     - at least 0 ns
+     - 49.34
+     -
+     -
+     -
+     - 49.34 (tt)
+     - RTL
+     - met
+   * - flow_hold_fast
+     - at least 0 ns
+     - 0.1318
+     -
+     -
+     -
+     - 0.1318 (tt)
+     - RTL
+     - met
+   * - integrator_phase
+     - -6.25 to -3.25 mrad
+     - -5.306
+     - -4.451
+     - -4.5
+     - -5.656
+     - 0.594 (ff_cold)
+     - schematic
+     - met
+   * - integrator_gain
+     - at least 60 dB
+     - 63.26
+     - 54.37
+     - 62.73
+     - 69.01
+     - -5.627 (ss_hot)
+     - schematic
+     - missed, pending
+   * - servo_pm
+     - at least 55 deg
+     - 72.87
+     - 72.68
+     - 78.35
+     - 76.14
+     - 17.68 (ss_hot)
+     - schematic
+     - met
+   * - gm_drift
+     - at most 0.5 %
+     - 0.5687
+     - 0.711
+     - 0.711
+     - 0.4791
+     - -0.211 (ss_hot)
+     - schematic
+     - missed, pending
+   * - dampcm_margin
+     - at least 10 dB
+     - 39.93
+     - 40.22
+     - 43.31
+     - 39.66
+     - 29.66 (ff_cold)
+     - schematic
+     - met
+   * - dampcm_sign
+     - -90 to 90 deg
+     - -7.577e-05
+     - -7.739e-05
+     - -9.969e-05
+     - -9.059e-05
+     - 90 (ss_cold)
+     - schematic
+     - met
+   * - dampcm_gain
+     - at most -6 dB
+     - -17.96
+     - -16.39
+     - -16.86
+     - -18.21
+     - 10.39 (ss_hot)
+     - schematic
+     - met
+   * - osc_pull
+     - -0.5 to 0.5 %
+     - -0.1814
+     - -0.1242
+     - -0.2341
+     - -0.2668
+     - 0.2332 (ff_cold)
+     - schematic
+     - met
+   * - family_gm
+     - at most 0.5 %
+     - 0.01567
+     - 0.9571
+     - 0.5474
+     - 1.144
+     - -0.6442 (ff_cold)
+     - schematic
+     - missed, pending
+   * - family_lag
+     - at most 3 mrad
+     - 10.09
+     - 11.5
+     - 12.53
+     - 8.973
+     - -9.528 (ss_cold)
+     - schematic
+     - missed, pending
+
+The rows of denflf_biquad (verdict PASS) are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - worst margin
+     - from
+     - status
+   * - q0
+     - 14.44 to 16.49
+     - 16.03
+     - 15.3
+     - 15.45
+     - 16.08
+     - 0.4069 (ff_cold)
+     - extracted layout
+     - met
 
 .. results: end
 
@@ -167,8 +530,10 @@ noise analysis and its devices are silent in transient.
 ================
 
 The supply power at tt, 1.2 V and 27 C is the power row of section 4. Only
-the biquad is drawn so far (doc/biquad_layout.png). Its area is given in the
-run named in section 4.
+the biquad is drawn so far. ``make layout`` draws it in 513 um by 401 um
+(0.206 mm2), so the three biquads alone take about 0.62 mm2 before the
+bias, servo, transconductors outside the biquads, slicer and counter are
+placed.
 
 8 Curves
 ========

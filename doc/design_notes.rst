@@ -599,3 +599,10 @@ place of the RC between the slicer and the bridge, both stopped at exactly
 the analog circuit at the latch's decision. None of the three is in the
 design.
 
+In the clean-clone CI run of commit a45d9f8, with the booster change taken
+back, test_first finished at ss_cold (count 195, -0.36%, start 5.13 us) and
+ff_cold (count 200, -0.42%, start 5.13 us), while both orders at tt stopped
+(en_first at 30.063 us, test_first at 23.251 us) and test_first at ss_hot
+stopped at 69.251 us, where the run of the same netlist outside CI had
+stopped as well.
+
