@@ -5,6 +5,8 @@
 * unit Gm (gu, 376.52 uA/V at the design point) and its family's Gm ratio
 * (1 + error). Each takes the integrator's DC gain as Gm over its output
 * conductance, and its family's excess-phase time constant.
+* osc_en (0 to vdd) selects the test mode. The switches are behavioural and
+* belong to the model only.
 
 .model gm_ota gm_ota
 
@@ -14,8 +16,9 @@
 * cint is the floating node capacitance (two arrays of four cap_cmim with the
 * OTAs' own share), ccm each node's 2 pF to ground and ckick the start
 * capacitor, whose line is at AC ground in normal mode.
-.subckt model_biquad bpp bpn lpp lpn gu=376.52u gain=1000 vlim=0.25 tint=0 kd=0.0760 rd=1 td=0
-+ cint=28.52p ccm=2.004p ckick=0.603p
+* on (0 to 1) turns the test damping on; kickp and kickn are the start lines.
+.subckt model_biquad bpp bpn lpp lpn on kickp kickn gu=376.52u gain=1000 vlim=0.25 tint=0 kd=0.0760
++ rd=1 td=0 cint=28.52p ccm=2.004p ckick=0.603p xt=0.65 vt=10.67m
 nia bpp bpn lpn lpp gm_ota gm={gu} gout={gu/gain} ilim={gu*vlim} tau={tint}
 nib lpp lpn bpp bpn gm_ota gm={gu} gout={gu/gain} ilim={gu*vlim} tau={tint}
 nd  bpp bpn bpn bpp gm_ota gm={kd*rd*gu} gout={kd*rd*gu/gain} ilim={kd*rd*gu*vlim} tau={td}
@@ -25,8 +28,18 @@ cbp bpp 0 {ccm}
 cbn bpn 0 {ccm}
 clp lpp 0 {ccm}
 cln lpn 0 {ccm}
-ckp bpp 0 {ckick}
-ckn bpn 0 {ckick}
+ckp bpp kickp {ckick}
+ckn bpn kickn {ckick}
+
+* test damping
+* ota_osc is a cross-coupled pair whose tail an amplitude loop sets. At zero
+* amplitude it gives 1.5 to 1.8 times the Gm that balances the damping, and
+* its net conductance goes to zero near 19 mV peak. The model takes the
+* middle, (1 + xt) = 1.65 times the damping's own Gm, and a tanh whose
+* describing Gm falls to 1 / 1.65 of that at 19 mV (vt = 10.67 mV). The input
+* is gated, not the output, so that the module has no conductance when off.
+btin tin 0 v = v(on) * v(bpp, bpn)
+nt  bpp bpn tin 0 gm_ota gm={(1+xt)*kd*rd*gu} gout=0 ilim={(1+xt)*kd*rd*gu*vt} tau={td}
 .ends model_biquad
 
 * ------------------------------------------------------------------------------
@@ -34,22 +47,36 @@ ckn bpn 0 {ckick}
 * ------------------------------------------------------------------------------
 * ri, rf and rs are the input, feedback and summing families' Gm ratios, ti,
 * tf and ts their time constants
-.subckt denflf_model inp inn outp outn gu=376.52u gain=1000 vlim=0.25 tint=0 kd=0.0760 rd=1 td=0
-+ ri=1 ti=0 rf=1 tf=0 rs=1 ts=0 cint=28.52p ccm=2.004p ckick=0.603p
+.subckt denflf_model inp inn outp outn osc_en gu=376.52u gain=1000 vlim=0.25 tint=0 kd=0.0760 rd=1
++ td=0 ri=1 ti=0 rf=1 tf=0 rs=1 ts=0 cint=28.52p ccm=2.004p ckick=0.603p xt=0.65 vt=10.67m vdd=1.2
+
+* test-mode control
+* on and run are 0 to 1; kickp and kickn stand for osc and normal, the
+* inverters' outputs that drive the start capacitors of biquad 1
+bon  on    0 v = min(max(v(osc_en) / {vdd}, 0), 1)
+brun run   0 v = 1 - v(on)
+bkp  kickp 0 v = {vdd} * v(on)
+bkn  kickn 0 v = {vdd} * v(run)
 
 * resonators
-xb1 v1p v1n l1p l1n model_biquad gu={gu} gain={gain} vlim={vlim} tint={tint} kd={kd} rd={rd} td={td}
-+ cint={cint} ccm={ccm} ckick={ckick}
-xb2 v2p v2n l2p l2n model_biquad gu={gu} gain={gain} vlim={vlim} tint={tint} kd={kd} rd={rd} td={td}
-+ cint={cint} ccm={ccm} ckick={ckick}
-xb3 v3p v3n l3p l3n model_biquad gu={gu} gain={gain} vlim={vlim} tint={tint} kd={kd} rd={rd} td={td}
-+ cint={cint} ccm={ccm} ckick={ckick}
+xb1 v1p v1n l1p l1n on kickp kickn model_biquad gu={gu} gain={gain} vlim={vlim} tint={tint} kd={kd}
++ rd={rd} td={td} cint={cint} ccm={ccm} ckick={ckick} xt={xt} vt={vt}
+xb2 v2p v2n l2p l2n 0 0 0 model_biquad gu={gu} gain={gain} vlim={vlim} tint={tint} kd={kd}
++ rd={rd} td={td} cint={cint} ccm={ccm} ckick={ckick} xt={xt} vt={vt}
+xb3 v3p v3n l3p l3n 0 0 0 model_biquad gu={gu} gain={gain} vlim={vlim} tint={tint} kd={kd}
++ rd={rd} td={td} cint={cint} ccm={ccm} ckick={ckick} xt={xt} vt={vt}
 
 * input, feedback and coupling
-ngin v1p v1n inp inn gm_ota gm={0.09500*ri*gu} gout={0.09500*ri*gu/gain} ilim={0.09500*ri*gu*vlim} tau={ti}
-ngf2 v1p v1n v2n v2p gm_ota gm={0.10298*rf*gu} gout={0.10298*rf*gu/gain} ilim={0.10298*rf*gu*vlim} tau={tf}
-ngf3 v1p v1n v3n v3p gm_ota gm={0.03603*rf*gu} gout={0.03603*rf*gu/gain} ilim={0.03603*rf*gu*vlim} tau={tf}
-ngc2 v2p v2n v1p v1n gm_ota gm={0.14533*ri*gu} gout={0.14533*ri*gu/gain} ilim={0.14533*ri*gu*vlim} tau={ti}
+* g_in, g_f2, g_f3 and g_c2 are off in test mode. Their inputs are gated to
+* zero, which leaves gm / gain at their outputs (28 MOhm for g_in).
+bgin gin 0 v = v(run) * v(inp, inn)
+bgf2 gf2 0 v = v(run) * v(v2n, v2p)
+bgf3 gf3 0 v = v(run) * v(v3n, v3p)
+bgc2 gc2 0 v = v(run) * v(v1p, v1n)
+ngin v1p v1n gin 0   gm_ota gm={0.09500*ri*gu} gout={0.09500*ri*gu/gain} ilim={0.09500*ri*gu*vlim} tau={ti}
+ngf2 v1p v1n gf2 0   gm_ota gm={0.10298*rf*gu} gout={0.10298*rf*gu/gain} ilim={0.10298*rf*gu*vlim} tau={tf}
+ngf3 v1p v1n gf3 0   gm_ota gm={0.03603*rf*gu} gout={0.03603*rf*gu/gain} ilim={0.03603*rf*gu*vlim} tau={tf}
+ngc2 v2p v2n gc2 0   gm_ota gm={0.14533*ri*gu} gout={0.14533*ri*gu/gain} ilim={0.14533*ri*gu*vlim} tau={ti}
 ngc3 v3p v3n v2p v2n gm_ota gm={0.13258*ri*gu} gout={0.13258*ri*gu/gain} ilim={0.13258*ri*gu*vlim} tau={ti}
 
 * summation into the output load

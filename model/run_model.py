@@ -93,7 +93,7 @@ vsn sn 0 dc 0 ac -0.5
 rsp sp inp 1k
 rsn sn inn 1k
 cload outp outn 2p
-xdut inp inn outp outn denflf_model {instance}
+xdut inp inn outp outn 0 denflf_model {instance}
 .control
 set num_threads=1
 ac dec 400 0.3e6 6e6
