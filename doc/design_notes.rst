@@ -606,3 +606,83 @@ ff_cold (count 200, -0.42%, start 5.13 us), while both orders at tt stopped
 stopped at 69.251 us, where the run of the same netlist outside CI had
 stopped as well.
 
+
+1.28 Counter bench on the model
+-------------------------------
+
+The model now has the test mode of denflf. With osc_en high the inputs of
+g_in, g_f2, g_f3 and g_c2 are gated to zero by behavioural sources, which
+leaves only their output conductance (gm / gain) on the resonator nodes.
+The start capacitors of biquad 1 are driven by osc_en and its complement,
+and those of biquads 2 and 3 are tied to ground. Biquad 1's test damping is
+a tanh transconductor of 1.65 times the damping's own Gm, the middle of the
+1.5 to 1.8 that ota_osc gives at zero amplitude. Its limit of 10.67 mV makes
+its describing Gm balance the damping at 19 mV peak, where ota_osc's
+amplitude loop settles. Biquads 2 and 3 carry the same test damping, held
+off. In normal mode the model's AC response at its design values is the
+same as before to every printed digit (hand comparison of the two netlists,
+0.3 to 6 MHz).
+
+The counter bench runs the model with the Verilated counter through
+d_cosim, on the testmode bench's bridges and a 16 MHz clk_ref with 300 ps
+edges. The slicer is a comparator on BP1 that is held low while osc_en is
+low. No parameter set from the block benches exists yet, so the model runs
+at its design values, with the unit Gm of each code taken as 376.52 uA/V
+times 1.0153^(code - 16), the servo's geometric step.
+
+The expected count is formed from the run's own waveform. The frequency is
+read from BP1's zero crossings over the count window, which spans the 800
+clk_ref intervals from the 239th to the 1039th edge after the edge that
+raised osc_en, because the slicer passes two registers. Each interval adds
+twice the frequency times its length. An interval longer than half a period
+(the stopped clock) adds instead the parity of the crossings inside it,
+since the counter sees only whether the slicer changed. A count passes
+within 1 of that value. osc_en must rise at the 82nd clk_ref edge after the
+second pin and done at the 1122nd, and a count must read as a whole number.
+
+The cases and their counts are listed in the table below (signoff sim of
+the counter bench on commit 490e737, model at design values). All 32
+checks passed, in 24 s of ngspice CPU time.
+
+================= ==== ================================================ ======== =====
+case              code stimulus                                         expected count
+================= ==== ================================================ ======== =====
+code16_en_first   16   en at 0.2 us, test at 1.02 us                    201.66   202
+code16_test_first 16   test at 0.2 us, en at 1.02 us                    201.66   202
+code0_en_first    0    as code16_en_first                               158.17   158
+code31_test_first 31   as code16_test_first                             253.24   253
+en_drop           16   en low from 41.02 to 43.02 us, in the count      201.66   202
+clock_stop        16   clk_ref stopped 5 us in the count, test first    202.41   202
+en_low            16   test high, en held low, clk_ref running          0        0
+================= ==== ================================================ ======== =====
+
+In en_drop the count stood at 80 when en fell, and count, done and osc_en
+were clear 20 ns later and stayed clear until en rose again. The sequence
+then ran again from the start with the edges above. In en_low, BP1 stayed
+at zero and no output moved. Every oscillation settled at 18.19 mV peak at
+BP1.
+
+The bench also prints the model's compression pull of the count, the
+oscillation's frequency against biquad 1's small-signal f0 in test mode
+(the zero of its susceptance in an AC run). The table below gives it for
+the three codes of the same run.
+
+==== ============== ======================= ========
+code f0 (MHz)       oscillation (MHz)       pull (%)
+==== ============== ======================= ========
+0    1.58397        1.58170                 -0.143
+16   2.01956        2.01664                 -0.145
+31   2.53613        2.53240                 -0.147
+==== ============== ======================= ========
+
+The oscillator bench on the schematic gave -0.18% at tt (note 1.16). The
+model's tanh is an instantaneous limiter where ota_osc's loop is slow, so
+the pull that the test damping's harmonics add is the model's own estimate.
+The transients run with a 2 ns step limit, at which the trapezoidal rule
+lowers a 2 MHz frequency by about 0.005%.
+
+A window that closes one cycle early (799 count cycles, the planted counter
+window slip) shifts the count by only a quarter of an edge at 2 MHz, inside
+the tolerance of 1. The bench catches it by done, which rises at the 1121st
+edge. On a patched copy with the counter rebuilt, five cases failed on that
+check and the row counter_bench was missed (signoff sim, run by hand).
