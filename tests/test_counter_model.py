@@ -180,3 +180,18 @@ def test_rise_time():
     v = np.array([0.0, 0.0, 1.2, 1.2, 0.0])
     assert counter.rise_time(time, v, 0.6) == pytest.approx(1.5)
     assert counter.rise_time(time, v, 0.6, after=2.0) is None
+
+
+def test_pin_toggles():
+    assert counter.pin_source("en") == "ven en 0 0"
+    text = counter.pin_source("en", 1e-6, 2e-6, 3e-6)
+    levels = text[text.index("pwl(") + 4:-1].split()[1::2]
+    assert levels == ["0", "0", "{vdd}", "{vdd}", "0", "0", "{vdd}"]
+
+
+def test_en_drop_toggles_en_only():
+    case = counter.Case("drop", en_drop=(40e-6, 42e-6))
+    en, test = counter.pins(case)
+    assert en.startswith("ven ") and en.count("{vdd}") == 3
+    assert test.startswith("vtest ") and test.count("{vdd}") == 1
+    assert case.t_entry == pytest.approx(counter.T_PIN + 42e-6)
