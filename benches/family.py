@@ -77,11 +77,9 @@ def fixture(code, placed):
     return "\n".join(lines) + "\n"
 
 
-def family():
-    context = bench.Context()
-    code = bench.forced_code()
-    code = CODE if code is None else code
-    data = context.folder / "family.txt"
+def figures(context, code, name="family"):
+    """Every member's Gm ratio and lag at a code, with the reference's own Gm at f0."""
+    data = context.folder / f"{name}.txt"
     currents = ["i(vunitp)"] + [f"i(v{member[0]}p)" for member in MEMBERS]
     control = "\n".join([
         "save " + " ".join(f"v{name}p#branch" for name in ["unit"] + [member[0] for member in MEMBERS]),
@@ -89,11 +87,11 @@ def family():
         f"wrdata {data} " + " ".join(currents),
     ])
     placed = netlist_ratios()
-    bench.run(context, "family", context.header, fixture(code, placed), control)
+    bench.run(context, name, context.header, fixture(code, placed), control)
     freq, vectors = measure.read_ac(data, vectors=len(currents))
     reference, members = vectors[0], vectors[1:]
 
-    values = {"code": code}
+    values = {"code": code, "unit_gm_uav": 1e6 * measure.magnitude_at(freq, reference, F0)}
     design = design_ratios(placed)
     errors, lags = {}, {}
     for (name, group, synthesis), current in zip(MEMBERS, members):
@@ -109,7 +107,13 @@ def family():
         values[f"{group}_gm_error_pct"] = measure.worst(errors[group], "max")
     values["family_gm_error_max_pct"] = measure.worst([values[f"{group}_gm_error_pct"] for group in errors], "max")
     values["family_lag_max_mrad"] = measure.worst([values[f"{group}_lag_mrad"] for group in lags], "max")
-    bench.report(values)
+    return values
+
+
+def family():
+    context = bench.Context()
+    code = bench.forced_code()
+    bench.report(figures(context, CODE if code is None else code))
 
 
 if __name__ == "__main__":

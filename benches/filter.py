@@ -228,6 +228,11 @@ def trim_search(context, target=F_CENTRE):
             tried[code] = centre(context, f"trim_code{code}", header, code)
         return tried[code]
 
+    return nearest_code(fc_of, target), tried
+
+
+def nearest_code(fc_of, target=F_CENTRE):
+    """Bisect a centre frequency that rises with the code; the code nearest the target in log frequency."""
     low, high = 0, 2 ** TRIM_BITS - 1
     while high - low > 1:
         middle = (low + high) // 2
@@ -235,8 +240,7 @@ def trim_search(context, target=F_CENTRE):
             low = middle
         else:
             high = middle
-    best = min((low, high), key=lambda code: abs(math.log(fc_of(code) / target)))
-    return best, tried
+    return min((low, high), key=lambda code: abs(math.log(fc_of(code) / target)))
 
 
 def report(values):

@@ -246,6 +246,15 @@ def phase_at(freq, h, f):
     return float(np.interp(math.log(f), np.log(freq), phase))
 
 
+def magnitude_at(freq, h, f):
+    """|h| at f, linear in log frequency between samples."""
+    freq, h = _complex(freq, h, "response")
+    f = _positive(f, "frequency point")
+    if f < freq[0] or f > freq[-1]:
+        raise MeasureError(f"{f:.6g} Hz lies outside the data ({freq[0]:.6g} to {freq[-1]:.6g} Hz)")
+    return float(np.interp(math.log(f), np.log(freq), np.abs(h)))
+
+
 def transconductor_figures(freq, g, reference, k, f0):
     """Gm at f0 against k times the reference's, and the lag from the lowest point.
 

@@ -114,6 +114,27 @@ def node_capacitance(gm, f_unity, grounded):
     return floating
 
 
+def node_load(freq, into_p, into_n, f=F0):
+    """Floating capacitance and conductance that a driven node pair carries.
+
+    into_p and into_n are the currents that the drive pushes into the two
+    nodes per volt of differential drive, as the negated branch currents of
+    its two sources. Grounded loads count half, as they do across the pair.
+    """
+    freq = measure._axis(freq, "frequency")
+    f = measure._positive(f, "frequency point")
+    if f < freq[0] or f > freq[-1]:
+        raise MeasureError(f"{f:.6g} Hz lies outside the data ({freq[0]:.6g} to {freq[-1]:.6g} Hz)")
+    into_p = measure._values(into_p, freq, "current into the + node")
+    into_n = measure._values(into_n, freq, "current into the - node")
+    if not (np.iscomplexobj(into_p) and np.iscomplexobj(into_n)):
+        raise MeasureError("node currents must be complex")
+    admittance = (into_p - into_n) / 2
+    real = float(np.interp(f, freq, admittance.real))
+    imaginary = float(np.interp(f, freq, admittance.imag))
+    return imaginary / (2 * math.pi * f), real
+
+
 # ------------------------------------------------------------------------------
 # Loss and excess phase
 # ------------------------------------------------------------------------------
@@ -184,3 +205,31 @@ def family_parameters(figures, placed, design, f=F0):
 def netlist_ratios():
     placed = family.netlist_ratios()
     return placed, family.design_ratios(placed)
+
+
+# ------------------------------------------------------------------------------
+# Parameter set
+# ------------------------------------------------------------------------------
+
+def model_parameters(gu, integrator, family_figures, f=F0):
+    """Gm scale, integrator loss and lag, and each family's ratio and lag."""
+    gain, tint = integrator_loss_lag(integrator["dc_gain_db"], integrator["phase_error_mrad"], f)
+    placed, design = netlist_ratios()
+    families = family_parameters(family_figures, placed, design, f)
+    return {
+        "gu": measure._positive(gu, "unit Gm"), "gain": gain, "tint": tint,
+        "kd": placed["xd"], "rd": families["damping"][0], "td": families["damping"][1],
+        "ri": families["input"][0], "ti": families["input"][1],
+        "rf": families["feedback"][0], "tf": families["feedback"][1],
+        "rs": families["summing"][0], "ts": families["summing"][1],
+    }
+
+
+def model_gm(values, member):
+    """Gm that the model netlist gives one ota_gm."""
+    placed, _ = netlist_ratios()
+    family_of = {name: group for group, names in FAMILIES.items() for name in names}
+    if member not in family_of:
+        raise MeasureError(f"{member} is not a small transconductor of the model")
+    ratio = {"damping": "rd", "input": "ri", "feedback": "rf", "summing": "rs"}[family_of[member]]
+    return placed[member] * values[ratio] * values["gu"]

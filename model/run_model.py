@@ -51,18 +51,9 @@ def parameter_set(blocks, code, corner="tt"):
     freq, (h,) = measure.read_ac(folder / f"trim_code{own_code}.txt", vectors=1)
     cint = p.node_capacitance(p.unit_gm(unitgm, own_code), p.unity_frequency(freq, h), CCM)
 
-    gain, tint = p.integrator_loss_lag(integrator["dc_gain_db"], integrator["phase_error_mrad"])
-    vlim = p.limit_voltage(integrator["gm_100mv_ratio"], 0.1)
-    placed, design = p.netlist_ratios()
-    families = p.family_parameters(figures, placed, design)
-    return {
-        "gu": p.unit_gm(unitgm, code), "gain": gain, "vlim": vlim, "tint": tint,
-        "kd": placed["xd"], "rd": families["damping"][0], "td": families["damping"][1],
-        "ri": families["input"][0], "ti": families["input"][1],
-        "rf": families["feedback"][0], "tf": families["feedback"][1],
-        "rs": families["summing"][0], "ts": families["summing"][1],
-        "cint": cint, "ccm": CCM, "ckick": CKICK,
-    }
+    values = p.model_parameters(p.unit_gm(unitgm, code), integrator, figures)
+    values["vlim"] = p.limit_voltage(integrator["gm_100mv_ratio"], 0.1)
+    return values | {"cint": cint, "ccm": CCM, "ckick": CKICK}
 
 
 def overrides(items, values):
