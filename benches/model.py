@@ -214,10 +214,16 @@ def comparison(model, transistors):
     for name in run_model.COMPARED:
         values[f"model_{name}"] = model[name]
         values[f"transistor_{name}"] = transistors[name]
-    q0 = [model[f"q0_{index}"] for index in BIQUADS]
-    values["q0_min"] = measure.worst(q0, "min")
-    values["q0_max"] = measure.worst(q0, "max")
     return values
+
+
+def q0_extremes(biquads):
+    """Lowest and highest Q0 of the model's biquads, each taken alone."""
+    missing = [f"biquad_q0_{index}" for index in BIQUADS if f"biquad_q0_{index}" not in biquads]
+    if missing:
+        raise measure.MeasureError(f"the model's biquads gave no {', '.join(missing)}")
+    q0 = [biquads[f"biquad_q0_{index}"] for index in BIQUADS]
+    return {"q0_min": measure.worst(q0, "min"), "q0_max": measure.worst(q0, "max")}
 
 
 def model_bench():
@@ -242,6 +248,8 @@ def model_bench():
     transistors = run_model.figures(response)
 
     values |= comparison(model, transistors)
+    biquads = run_model.biquads(parameters, context.folder / "model")
+    values |= biquads | q0_extremes(biquads)
     values |= {
         "integrator_gain_db": figures["integrator"]["dc_gain_db"],
         "integrator_phase_error_mrad": figures["integrator"]["phase_error_mrad"],

@@ -69,37 +69,75 @@ def overrides(items, values):
 # Simulation
 # ------------------------------------------------------------------------------
 
-def simulate(values, folder):
+def run_deck(folder, name, body, control):
+    """Run one deck on the compiled model in its own folder; any ngspice error is fatal."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     if not OSDI.is_file():
         raise MeasureError(f"{OSDI} is missing: run make model")
-    data = folder / "model_ac.txt"
-    instance = " ".join(f"{name}={value:.9g}" for name, value in values.items())
     (folder / ".spiceinit").write_text(f"osdi {OSDI}\n")
-    (folder / "model_ac.sp").write_text(f"""* denflf model AC
-.include "{DECK}"
-vsp sp 0 dc 0 ac 0.5
+    (folder / f"{name}.sp").write_text(f"* denflf {name.replace('_', ' ')}\n.include \"{DECK}\"\n{body}"
+                                       f".control\nset num_threads=1\n{control}\n.endc\n.end\n")
+    try:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                              timeout=300)
+    except subprocess.TimeoutExpired:
+        raise MeasureError(f"ngspice ran longer than 5 minutes on {folder}/{name}.sp") from None
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    errors = [line for line in log.splitlines() if line.lower().lstrip().startswith("error")]
+    if done.returncode != 0 or errors:
+        raise MeasureError(f"ngspice failed on the model ({errors[:2] or done.returncode}); see {folder}/{name}.log")
+
+
+def instance(values, names=None):
+    return " ".join(f"{name}={value:.9g}" for name, value in values.items() if names is None or name in names)
+
+
+def simulate(values, folder):
+    data = Path(folder).resolve() / "model_ac.txt"
+    body = f"""vsp sp 0 dc 0 ac 0.5
 vsn sn 0 dc 0 ac -0.5
 rsp sp inp 1k
 rsn sn inn 1k
 cload outp outn 2p
-xdut inp inn outp outn denflf_model {instance}
-.control
-set num_threads=1
-ac dec 400 0.3e6 6e6
-wrdata {data} v(outp)-v(outn) v(xdut.v1p)-v(xdut.v1n) v(xdut.v2p)-v(xdut.v2n) v(xdut.v3p)-v(xdut.v3n) v(inp)-v(inn)
-.endc
-.end
-""")
-    done = subprocess.run(["ngspice", "-b", "model_ac.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
-    log = done.stdout + done.stderr
-    (folder / "model_ac.log").write_text(log)
-    errors = [line for line in log.splitlines() if line.lower().lstrip().startswith("error")]
-    if done.returncode != 0 or errors:
-        raise MeasureError(f"ngspice failed on the model ({errors[:2] or done.returncode}); see {folder}/model_ac.log")
+xdut inp inn outp outn denflf_model {instance(values)}
+"""
+    control = (f"ac dec 400 0.3e6 6e6\nwrdata {data} v(outp)-v(outn) v(xdut.v1p)-v(xdut.v1n) "
+               "v(xdut.v2p)-v(xdut.v2n) v(xdut.v3p)-v(xdut.v3n) v(inp)-v(inn)")
+    run_deck(folder, "model_ac", body, control)
     freq, (out, v1, v2, v3, pins) = measure.read_ac(data, vectors=5)
     return {"freq": freq, "out": out / pins, "v1": v1, "v2": v2, "v3": v3, "in": pins}
+
+
+BIQUAD = ["gu", "gain", "vlim", "tint", "kd", "rd", "td", "cint", "ccm", "ckick"]
+
+
+def biquads(values, folder):
+    """f0 and Q0 of each model biquad alone, its BP pair driven by a current.
+
+    Each carries the loads that its BP pair has in the filter (cx and gx of
+    its index), so that only the couplings between the biquads are left out.
+    """
+    data = Path(folder).resolve() / "biquads_ac.txt"
+    lines = []
+    for index in (1, 2, 3):
+        loads = {"cx": values.get(f"cx{index}", 0.0), "gx": values.get(f"gx{index}", 0.0)}
+        lines += [
+            f"ib{index}p 0 b{index}p dc 0 ac 0.5",
+            f"ib{index}n 0 b{index}n dc 0 ac -0.5",
+            f"xb{index} b{index}p b{index}n l{index}p l{index}n model_biquad {instance(values, BIQUAD)} "
+            f"{instance(loads)}",
+        ]
+    control = f"ac dec 2000 1e6 4e6\nwrdata {data} " + " ".join(f"v(b{index}p)-v(b{index}n)" for index in (1, 2, 3))
+    run_deck(folder, "biquads_ac", "\n".join(lines) + "\n", control)
+    freq, responses = measure.read_ac(data, vectors=3)
+    found = {}
+    for index, response in enumerate(responses, start=1):
+        f0, q0 = measure.resonance(freq, response)
+        found[f"biquad_f0_{index}_mhz"] = f0 / 1e6
+        found[f"biquad_q0_{index}"] = q0
+    return found
 
 
 def figures(response):

@@ -163,12 +163,22 @@ def test_comparison_signs_the_fc_error():
     assert model.comparison(figures(1.98, 15, 15, 15), figures(2.0, 15, 15, 15))["fc_error_pct"] == pytest.approx(-1.0)
 
 
-def test_comparison_picks_the_q0_extremes_in_either_order():
-    found = model.comparison(figures(2.0, 14.0, 15.0, 16.0), figures(2.0, 15, 15, 15))
+def test_q0_extremes_in_either_order():
+    found = model.q0_extremes({"biquad_q0_1": 14.0, "biquad_q0_2": 15.0, "biquad_q0_3": 16.0})
     assert (found["q0_min"], found["q0_max"]) == (14.0, 16.0)
+    found = model.q0_extremes({"biquad_q0_1": 16.0, "biquad_q0_2": 15.0, "biquad_q0_3": 14.0})
+    assert (found["q0_min"], found["q0_max"]) == (14.0, 16.0)
+
+
+def test_q0_extremes_need_every_biquad():
+    with pytest.raises(MeasureError, match="biquad_q0_3"):
+        model.q0_extremes({"biquad_q0_1": 16.0, "biquad_q0_2": 15.0})
+
+
+def test_comparison_keeps_model_and_transistor_apart():
     found = model.comparison(figures(2.0, 16.0, 15.0, 14.0), figures(2.0, 15, 15, 15))
-    assert (found["q0_min"], found["q0_max"]) == (14.0, 16.0)
     assert found["model_q0_1"] == 16.0 and found["transistor_q0_1"] == 15
+    assert found["model_q0_3"] == 14.0 and found["transistor_q0_3"] == 15
 
 
 def test_comparison_rejects_a_missing_figure():

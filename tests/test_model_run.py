@@ -51,6 +51,20 @@ def test_integrator_lag_raises_q0_and_loss_lowers_it(tmp_path):
     assert run(tmp_path, "loss", gain=300.0)["q0_2"] < 0.95 * ideal
 
 
+def test_biquads_alone_take_their_own_loads(tmp_path):
+    damping = IDEAL["kd"] * IDEAL["rd"]
+    found = r.biquads({**IDEAL, "gx1": damping * IDEAL["gu"], "cx3": 0.1 * IDEAL["cint"]}, tmp_path / "alone")
+    assert found["biquad_q0_2"] == pytest.approx(1 / damping, rel=0.01)
+    assert found["biquad_q0_1"] == pytest.approx(0.5 / damping, rel=0.01)
+    assert found["biquad_f0_3_mhz"] < 0.98 * found["biquad_f0_2_mhz"]
+    assert found["biquad_f0_1_mhz"] == pytest.approx(found["biquad_f0_2_mhz"], rel=1e-3)
+
+
+def test_biquads_fail_on_a_broken_deck(tmp_path):
+    with pytest.raises(MeasureError, match="ngspice failed"):
+        r.biquads({**IDEAL, "gu": -1.0}, tmp_path / "broken")
+
+
 def test_overrides_reject_unknown_and_garbled(tmp_path):
     with pytest.raises(MeasureError, match="not a model parameter"):
         r.overrides(["gmu=1"], dict(IDEAL))
