@@ -33,7 +33,7 @@ test: pytest signoff
 pytest: model
 	python3 -m pytest -q tests
 
-signoff: cosim layout
+signoff: cosim layout model
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config -j $(JOBS) || exit 1; \

@@ -606,3 +606,69 @@ ff_cold (count 200, -0.42%, start 5.13 us), while both orders at tt stopped
 stopped at 69.251 us, where the run of the same netlist outside CI had
 stopped as well.
 
+
+1.28 Model bench and the loads on the BP pairs
+----------------------------------------------
+
+The first cut of the model put fc 0.42% above the transistors at tt and
+code 16. It took its unit Gm from the unitgm bench, interpolated between
+codes 0, 16 and 31, and its node capacitance from the integrator's unity
+frequency at 27 C and 1.2 V, so away from tt the Gm and the unity frequency
+came from different conditions. Its BP nodes also lacked every pin that the
+integrator bench does not hold.
+
+The model bench (benches/model.py) now builds every parameter at one code
+and one header. The family deck gives the unit Gm as its reference
+integrator's short-circuit Gm at f0, and the integrator's unity frequency
+under the same header gives the node capacitance. The integrator's
+small-signal deck gives the DC gain and phase error, and the family deck
+each family's Gm ratio and lag. The unitgm bench is not needed. A further
+deck places the damping OTA, the test damping (off), the slicer and every
+input, feedback, coupling and summing pin that lands on a BP pair on a
+driven copy of that pair, with the pins' other ends at a buffered vcm. It
+gives each pair's extra capacitance and conductance at f0. The model's own
+share of loss at those outputs is taken off the conductance, and both go
+into the model biquad as a floating capacitor and conductance.
+
+The bench trims on the model. At 27 C and 1.2 V with the corner's process
+and passives the decks run at code 16, and every code that the bisection
+tries scales the unit Gm by the integrator's unity frequency at that code.
+The decks then run again at the corner and the chosen code, and one
+transistor AC of the whole filter at that code is the reference. Model and
+transistor responses are measured by the ac bench's own functions. The Q0
+rows (model_q0_min and model_q0_max, 14.44 to 16.49) judge each model
+biquad alone, driven by a current into its BP pair with that pair's loads.
+The Q0 that the ac bench's formula gives for biquad 1 uses the synthesis
+ratios of the input and feedback transconductors and departs from biquads 2
+and 3 in both the model and the transistors (16.0 and 17.5 at tt, 18.7 and
+25.3 at ff_cold), so it is printed but not judged.
+
+The loads came to 162 to 207 fF and, less the model's share, 0.21 to
+1.85 uS on each pair, against a cint of 25.9 to 31.9 pF and an integrator
+output conductance of about 0.26 uS at tt. The results of the bench are
+given in the table below (signoff sim at each corner, commit 9104757,
+schematic for the transistors, model for the rest). The CPU time is that of
+the whole bench on one core.
+
+=========  ====  ============  =============  ===============  ============  ===========  ========
+corner     code  model fc      transistor fc  model_fc error   ripple (dB),  model Q0 of  CPU time
+                 (MHz)         (MHz)          (%)              model / tr.   biquads      (min)
+=========  ====  ============  =============  ===============  ============  ===========  ========
+tt         16    1.9884        1.9860         +0.12            0.52 / 0.48   15.79-15.95  3.3
+ss_hot     29    1.9803        1.9878         -0.38            0.74 / 0.75   14.90-15.25  6.9
+ss_cold    29    1.9822        1.9882         -0.30            0.51 / 0.48   15.45-15.61  5.8
+ff_cold    3     2.0076        2.0087         -0.06            0.43 / 0.45   15.87-15.94  7.0
+=========  ====  ============  =============  ===============  ============  ===========  ========
+
+Biquads 2 and 3 by the ac bench's formula agree with the transistors within
+1.1% at every corner. The transistor search of the ac bench picked code 28
+at ss_hot and ss_cold (note 1.25), one below the model's, and the row
+compares both at the model's code. The remaining fc error at
+the ss corners is the model's f0 lying 0.3 to 0.4% low in every biquad, whose
+cause is not found yet.
+
+With the booster tails of ota_int at a quarter of their fingers (the
+planted fault tests/faults/booster_tail.patch, applied by hand to a copy of
+the same commit) the integrator's phase error went from -5.31 to -7.76 mrad
+at tt, the model biquads' Q0 rose to 17.09 to 17.28 and model_q0_max failed,
+while model_fc stayed met at +0.13%.
