@@ -118,7 +118,7 @@ The commands below run from the project root on a fresh machine.
 | `make flow` | takes the test counter through the OpenROAD flow on ihp-sg13g2 (flow/) and prints its route violations and its setup and hold slack at the slow and fast corners with a 5% derate |
 | `make test` | runs the unit tests (pytest), draws the biquad, then runs `signoff run` whole on each configuration in signoff/ |
 | `make model` | compiles the Verilog-A transconductor of model/ with OpenVAF into build/model/ |
-| `signoff sim signoff/denflf.toml model --corner tt` | builds the model from block decks at the corner, trims it at 27 C and 1.2 V, and prints its fc error against one transistor AC at the same code, its ripple and Q0 beside the transistors' and the Q0 of each model biquad alone (about 4 minutes at tt, 6 at ss_hot) |
+| `signoff sim signoff/denflf.toml model --corner tt` | builds the model from block decks at the corner, trims it at 27 C and 1.2 V, and prints its fc error against one transistor AC at the same code, its ripple and Q0 beside the transistors' and the Q0 of each model biquad alone (about 3 minutes of one core at tt and 6 to 7 at the other corners) |
 | `python3 model/run_model.py --blocks DIR... --transistors DIR` | runs the model's AC with parameters from the integrator, family and unitgm bench folders of `signoff sim` at the ac bench's code, and prints its fc, ripple and Q0 beside the transistors' |
 
 CI runs `.ci/run`, which checks the tools, installs the Python packages of requirements.txt and calls `make test`.
