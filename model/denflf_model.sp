@@ -15,10 +15,12 @@
 * ------------------------------------------------------------------------------
 * cint is the floating node capacitance (two arrays of four cap_cmim with the
 * OTAs' own share), ccm each node's 2 pF to ground and ckick the start
-* capacitor, whose line is at AC ground in normal mode.
+* capacitor, whose line is at AC ground in normal mode. cx and gx are what
+* the BP pair carries beyond its integrators: the damping, test damping,
+* slicer and the other transconductors' pins there.
 * on (0 to 1) turns the test damping on; kickp and kickn are the start lines.
 .subckt model_biquad bpp bpn lpp lpn on kickp kickn gu=376.52u gain=1000 vlim=0.25 tint=0 kd=0.0760
-+ rd=1 td=0 cint=28.52p ccm=2.004p ckick=0.603p xt=0.65 vt=10.67m
++ rd=1 td=0 cint=28.52p ccm=2.004p ckick=0.603p xt=0.65 vt=10.67m cx=0 gx=0
 nia bpp bpn lpn lpp gm_ota gm={gu} gout={gu/gain} ilim={gu*vlim} tau={tint}
 nib lpp lpn bpp bpn gm_ota gm={gu} gout={gu/gain} ilim={gu*vlim} tau={tint}
 nd  bpp bpn bpn bpp gm_ota gm={kd*rd*gu} gout={kd*rd*gu/gain} ilim={kd*rd*gu*vlim} tau={td}
@@ -30,6 +32,8 @@ clp lpp 0 {ccm}
 cln lpn 0 {ccm}
 ckp bpp kickp {ckick}
 ckn bpn kickn {ckick}
+cx  bpp bpn {cx}
+gx  bpp bpn bpp bpn {gx}
 
 * test damping
 * ota_osc is a cross-coupled pair whose tail an amplitude loop sets. At zero
@@ -49,6 +53,7 @@ nt  bpp bpn tin 0 gm_ota gm={(1+xt)*kd*rd*gu} gout=0 ilim={(1+xt)*kd*rd*gu*vt} t
 * tf and ts their time constants
 .subckt denflf_model inp inn outp outn osc_en gu=376.52u gain=1000 vlim=0.25 tint=0 kd=0.0760 rd=1
 + td=0 ri=1 ti=0 rf=1 tf=0 rs=1 ts=0 cint=28.52p ccm=2.004p ckick=0.603p xt=0.65 vt=10.67m vdd=1.2
++ cx1=0 gx1=0 cx2=0 gx2=0 cx3=0 gx3=0
 
 * test-mode control
 * on and run are 0 to 1; kickp and kickn stand for osc and normal, the
@@ -60,11 +65,11 @@ bkn  kickn 0 v = {vdd} * v(run)
 
 * resonators
 xb1 v1p v1n l1p l1n on kickp kickn model_biquad gu={gu} gain={gain} vlim={vlim} tint={tint} kd={kd}
-+ rd={rd} td={td} cint={cint} ccm={ccm} ckick={ckick} xt={xt} vt={vt}
++ rd={rd} td={td} cint={cint} ccm={ccm} ckick={ckick} xt={xt} vt={vt} cx={cx1} gx={gx1}
 xb2 v2p v2n l2p l2n 0 0 0 model_biquad gu={gu} gain={gain} vlim={vlim} tint={tint} kd={kd}
-+ rd={rd} td={td} cint={cint} ccm={ccm} ckick={ckick} xt={xt} vt={vt}
++ rd={rd} td={td} cint={cint} ccm={ccm} ckick={ckick} xt={xt} vt={vt} cx={cx2} gx={gx2}
 xb3 v3p v3n l3p l3n 0 0 0 model_biquad gu={gu} gain={gain} vlim={vlim} tint={tint} kd={kd}
-+ rd={rd} td={td} cint={cint} ccm={ccm} ckick={ckick} xt={xt} vt={vt}
++ rd={rd} td={td} cint={cint} ccm={ccm} ckick={ckick} xt={xt} vt={vt} cx={cx3} gx={gx3}
 
 * input, feedback and coupling
 * g_in, g_f2, g_f3 and g_c2 are off in test mode. Their inputs are gated to
