@@ -10,8 +10,10 @@ AC_TT     := build/signoff/denflf.sim.ac/spec/ac/tt
 PYTHON_EXE ?= python3
 MODEL_DIR  := build/model
 MODEL_OSDI := $(patsubst model/%.va,$(MODEL_DIR)/%.osdi,$(wildcard model/*.va))
+NOISE_DIR  := build/noise
+CORNERS    := tt ss_hot ss_cold ff_cold
 
-.PHONY: all response test pytest signoff results curves cosim model crossings layout layout-picture flow clean
+.PHONY: all response test pytest signoff results curves cosim model crossings noise layout layout-picture flow clean
 
 all: response
 
@@ -57,6 +59,21 @@ curves:
 
 crossings: cosim
 	python3 design/crossings.py
+
+# .noise estimate at the four corners, one corner at a time, written to
+# section 6 of the datasheet with the noise density at tt; a corner that
+# fails is written as such and the target fails after the table
+noise: cosim
+	@status=0; \
+	for corner in $(CORNERS); do \
+	    echo "== noise at $$corner"; \
+	    signoff sim signoff/denflf.toml noise --corner $$corner --samples 0 -j 1 \
+	        --out $(NOISE_DIR)/$$corner || status=1; \
+	done; \
+	python3 design/noise_table.py $(foreach corner,$(CORNERS),$(corner)=$(NOISE_DIR)/$(corner)) \
+	    --datasheet doc/datasheet.rst || status=1; \
+	python3 design/plot_noise.py doc/noise_tt.png $(NOISE_DIR)/tt/spec/noise/tt/noise_spectrum.txt || status=1; \
+	exit $$status
 
 # ------------------------------------------------------------------------------
 # Behavioural model

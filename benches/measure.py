@@ -285,6 +285,92 @@ def resonance(freq, h):
 
 
 # ------------------------------------------------------------------------------
+# Noise
+# ------------------------------------------------------------------------------
+
+def read_noise(path, vectors=1):
+    """Frequency and one density a vector from a wrdata file of noise1.
+
+    Densities are in V/rtHz, as ngspice's onoise_spectrum and
+    inoise_spectrum are.
+    """
+    freq, densities = read_tran(path, vectors)
+    if freq[0] <= 0:
+        raise MeasureError(f"{path}: frequency must be positive")
+    return freq, [_density(freq, density) for density in densities]
+
+
+def _density(freq, density):
+    density = _values(density, freq, "noise density")
+    if np.iscomplexobj(density) or np.any(density <= 0):
+        raise MeasureError("a noise density must be real and positive")
+    return density
+
+
+def _noise_data(freq, density):
+    freq = _axis(freq, "frequency", minimum=2)
+    if freq[0] <= 0:
+        raise MeasureError("frequency must be positive")
+    return freq, _density(freq, density)
+
+
+def noise_gain(output, referred):
+    """Transfer magnitude from the noise input, output over input-referred density."""
+    try:
+        output, referred = np.asarray(output, dtype=float), np.asarray(referred, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"noise densities are not numeric: {error}") from None
+    if output.shape != referred.shape or output.ndim != 1:
+        raise MeasureError("the two noise densities need one equal length")
+    if not (np.all(np.isfinite(output)) and np.all(np.isfinite(referred))):
+        raise MeasureError("noise densities hold non-finite values")
+    if np.any(output <= 0) or np.any(referred <= 0):
+        raise MeasureError("a noise density must be real and positive")
+    return output / referred
+
+
+def density_at(freq, density, f):
+    """Density at f, straight in log density against log frequency."""
+    freq, density = _noise_data(freq, density)
+    f = _positive(f, "frequency point")
+    if f < freq[0] or f > freq[-1]:
+        raise MeasureError(f"{f:.6g} Hz lies outside the data ({freq[0]:.6g} to {freq[-1]:.6g} Hz)")
+    return float(math.exp(np.interp(math.log(f), np.log(freq), np.log(density))))
+
+
+def integrated_noise(freq, density, start, stop):
+    """RMS of a noise density from start to stop, in the density's volts.
+
+    The power density is taken as a power of f between neighbouring points,
+    so a flat, 1/f or single-pole roll-off is integrated exactly at its ends
+    and closely in between, whatever the spacing of the sweep.
+    """
+    freq, density = _noise_data(freq, density)
+    start, stop = _positive(start, "band start"), _positive(stop, "band stop")
+    if not stop > start:
+        raise MeasureError(f"band {start:.6g} to {stop:.6g} Hz is empty or reversed")
+    if start < freq[0] or stop > freq[-1]:
+        raise MeasureError(f"band {start:.6g} to {stop:.6g} Hz lies outside the data "
+                           f"({freq[0]:.6g} to {freq[-1]:.6g} Hz)")
+
+    # band edges as points of their own
+    inside = (freq > start) & (freq < stop)
+    points = np.concatenate(([start], freq[inside], [stop]))
+    power = np.array([density_at(freq, density, f) ** 2 for f in (start, stop)])
+    power = np.concatenate((power[:1], density[inside] ** 2, power[1:]))
+
+    # exact integral of S0 (f / f0)^a over each segment
+    ratio = points[1:] / points[:-1]
+    slope = np.log(power[1:] / power[:-1]) / np.log(ratio)
+    exponent = slope + 1
+    flat = np.abs(exponent) < 1e-9
+    safe = np.where(flat, 1.0, exponent)
+    pieces = np.where(flat, power[:-1] * points[:-1] * np.log(ratio),
+                      power[:-1] * points[:-1] * (ratio ** safe - 1) / safe)
+    return float(math.sqrt(pieces.sum()))
+
+
+# ------------------------------------------------------------------------------
 # Transient
 # ------------------------------------------------------------------------------
 

@@ -213,6 +213,112 @@ def test_garbled_response_raises(freq, h):
 
 
 # ------------------------------------------------------------------------------
+# Noise
+# ------------------------------------------------------------------------------
+
+BOLTZMANN = 1.380649e-23
+RC_THERMAL = math.sqrt(4 * BOLTZMANN * 300.15 * 1e3)     # 1 kOhm at 27 C, V/rtHz
+RC_CORNER = 1 / (2 * math.pi * 1e3 * 159.155e-12)
+
+
+def single_pole_rms(density, corner, start, stop):
+    return density * math.sqrt(corner * (math.atan(stop / corner) - math.atan(start / corner)))
+
+
+def test_flat_noise_known_answer():
+    freq = np.geomspace(1e5, 1e7, 41)
+    density = np.full(freq.size, 10e-9)
+    assert m.integrated_noise(freq, density, 1.8975e6, 2.0975e6) == pytest.approx(
+        10e-9 * math.sqrt(0.2e6), rel=1e-9)
+    assert m.integrated_noise(freq, density, 0.3e6, 6e6) == pytest.approx(10e-9 * math.sqrt(5.7e6), rel=1e-9)
+
+
+def test_single_pole_noise_known_answer():
+    freq = np.geomspace(1e4, 1e8, 201)
+    density = 20e-9 / np.sqrt(1 + (freq / 1e6) ** 2)
+    for start, stop in ((0.3e6, 6e6), (1.8975e6, 2.0975e6), (1e4, 1e8)):
+        assert m.integrated_noise(freq, density, start, stop) == pytest.approx(
+            single_pole_rms(20e-9, 1e6, start, stop), rel=1e-3)
+
+
+def test_noise_band_edges_are_not_symmetric():
+    # a band moved by its own width reads differently on a slope
+    freq = np.geomspace(1e5, 1e7, 201)
+    density = 20e-9 / np.sqrt(1 + (freq / 1e6) ** 2)
+    low = m.integrated_noise(freq, density, 1.0e6, 1.2e6)
+    high = m.integrated_noise(freq, density, 1.2e6, 1.4e6)
+    assert low == pytest.approx(single_pole_rms(20e-9, 1e6, 1.0e6, 1.2e6), rel=1e-4)
+    assert high == pytest.approx(single_pole_rms(20e-9, 1e6, 1.2e6, 1.4e6), rel=1e-4)
+    assert low > 1.1 * high
+
+
+def test_rc_thermal_noise_from_ngspice():
+    freq, (output, referred) = m.read_noise(CASES / "rc_noise.txt", vectors=2)
+    assert m.density_at(freq, referred, 2e6) == pytest.approx(RC_THERMAL, rel=1e-4)
+    assert m.density_at(freq, output, 1e6) == pytest.approx(RC_THERMAL / math.sqrt(2), rel=1e-3)
+    assert m.integrated_noise(freq, output, 0.3e6, 6e6) == pytest.approx(
+        single_pole_rms(RC_THERMAL, RC_CORNER, 0.3e6, 6e6), rel=1e-3)
+    gain = m.noise_gain(output, referred)
+    assert m.gain_at_db(freq, gain, RC_CORNER) == pytest.approx(-3.0103, abs=0.01)
+    assert m.integrated_noise(freq, referred, 1.9e6, 2.1e6) == pytest.approx(
+        RC_THERMAL * math.sqrt(0.2e6), rel=1e-4)
+
+
+@pytest.mark.parametrize("start, stop", [(6e6, 0.3e6), (2e6, 2e6), (0.5e4, 1e6), (1e6, 2e8),
+                                         (0, 1e6), (float("nan"), 1e6), ("x", 1e6), (None, 1e6)])
+def test_noise_band_out_of_range_raises(start, stop):
+    freq = np.geomspace(1e4, 1e8, 41)
+    with pytest.raises(MeasureError):
+        m.integrated_noise(freq, np.full(freq.size, 1e-8), start, stop)
+
+
+@pytest.mark.parametrize("change", ["negative", "zero", "nan", "complex", "short", "decreasing"])
+def test_garbled_noise_density_raises(change):
+    freq = np.geomspace(1e4, 1e8, 41)
+    density = np.full(freq.size, 1e-8)
+    if change == "negative":
+        density[5] = -1e-8
+    elif change == "zero":
+        density[5] = 0
+    elif change == "nan":
+        density[5] = np.nan
+    elif change == "complex":
+        density = density + 1j * 1e-9
+    elif change == "short":
+        density = density[:-1]
+    else:
+        freq = freq[::-1]
+    with pytest.raises(MeasureError):
+        m.integrated_noise(freq, density, 1e5, 1e6)
+    with pytest.raises(MeasureError):
+        m.density_at(freq, density, 2e5)
+
+
+def test_noise_gain_garbled_raises():
+    with pytest.raises(MeasureError):
+        m.noise_gain([1e-8, 2e-8], [1e-8])
+    with pytest.raises(MeasureError):
+        m.noise_gain([1e-8, 0.0], [1e-8, 1e-8])
+    with pytest.raises(MeasureError):
+        m.noise_gain([1e-8, "x"], [1e-8, 1e-8])
+
+
+def test_noise_file_missing_or_garbled_raises(tmp_path):
+    with pytest.raises(MeasureError):
+        m.read_noise(tmp_path / "absent.txt", vectors=2)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(" 1e4 1e-8 1e4 1e-8\n 2e4 nan 2e4 1e-8\n 3e4 1e-8 3e4 1e-8\n")
+    with pytest.raises(MeasureError):
+        m.read_noise(garbled, vectors=2)
+    negative = tmp_path / "negative.txt"
+    negative.write_text(" 1e4 1e-8\n 2e4 -1e-8\n 3e4 1e-8\n")
+    with pytest.raises(MeasureError):
+        m.read_noise(negative)
+    with pytest.raises(MeasureError):
+        m.read_noise(CASES / "rc_noise.txt", vectors=1)
+
+
+# ------------------------------------------------------------------------------
 # Transient
 # ------------------------------------------------------------------------------
 
