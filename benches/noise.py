@@ -28,10 +28,10 @@ def noise_fixture(code):
     return text.replace(*SOURCES)
 
 
-# ngspice has no periodic noise analysis. The slicer and the counter are
-# clocked only in test mode and stand idle here with clk_ref low, so this
-# .noise run of the continuous-time filter is the whole estimate. KLU must
-# stay off, because it breaks .noise.
+# ngspice has no periodic noise analysis. In normal mode the slicer and the
+# counter stand idle (clk_ref is held low here), so a .noise run of the
+# continuous-time filter gives the estimate. KLU must stay off, because it
+# breaks .noise.
 def noise():
     context = bench.Context()
     code, _ = bench.trim_search(context)
@@ -50,7 +50,8 @@ def noise():
     fc = measure.centre_frequency(freq, gain)
     channel = (fc - CHANNEL / 2, fc + CHANNEL / 2)
 
-    # tone against the channel noise
+    # The tone's output is taken from the small-signal gain, so the
+    # compression at 200 mVpp that the thd bench's gain_db shows is left out.
     noise_channel = measure.integrated_noise(freq, output, *channel)
     tone_rms = TONE_PEAK * 10 ** (measure.gain_at_db(freq, gain, F_TONE) / 20) / math.sqrt(2)
 

@@ -522,9 +522,84 @@ trimmed fc lands high by about that much.
 6 Noise
 =======
 
-The integrated output noise and the dynamic range are not estimated yet.
-They will be given as a .noise estimate, because ngspice has no periodic
-noise analysis and its devices are silent in transient.
+The output noise is a .noise estimate of the whole trimmed filter on the
+schematic, at each corner and that corner's own trim code. ngspice has no
+periodic noise analysis. In normal mode the slicer and counter stand idle,
+so the filter is a continuous-time circuit and a small-signal noise analysis
+covers it. The noise is referred to the differential source behind the two
+1 kOhm resistors, whose own noise (5.8 nV/rtHz differential at 27 C) is
+included. The channel is 0.2 MHz wide and centred on the fc that the same
+analysis measures. The dynamic range compares the rms output of a 200 mVpp
+differential 2.0 MHz tone, from the small-signal gain at 2.0 MHz, with the
+integrated channel noise. The tone_gain row of section 4 is measured on the
+transient tone at that level and is lower than the small-signal gain in the
+table, so a dynamic range taken from the transient output is lower by the
+difference.
+
+.. noise: begin
+
+The table below is written by design/noise_table.py from `make noise` at commit c3a7ca8 (signoff sim of the noise bench, one corner at a time), on the schematic. Every figure is a .noise estimate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - trim code
+     - 16
+     - 28
+     - 28
+     - 3
+   * - centre frequency fc (MHz)
+     - 1.986
+     - 1.959
+     - 1.957
+     - 2.009
+   * - gain at 2.0 MHz from the source (dB)
+     - -0.208
+     - -1.032
+     - -0.6626
+     - 0.1035
+   * - output noise density at fc (nV/rtHz)
+     - 504.9
+     - 578
+     - 443.5
+     - 430.6
+   * - output noise, fc +-0.1 MHz (uV rms)
+     - 226
+     - 257.5
+     - 198.2
+     - 192.7
+   * - output noise, 0.3 to 6 MHz (uV rms)
+     - 322.8
+     - 366.8
+     - 283.2
+     - 277.6
+   * - input-referred noise, fc +-0.1 MHz (uV rms)
+     - 232.8
+     - 292.9
+     - 214.6
+     - 191.1
+   * - 200 mVpp 2.0 MHz tone at the output (mV rms)
+     - 69.04
+     - 62.79
+     - 65.52
+     - 71.56
+   * - dynamic range, tone against channel noise (dB)
+     - 49.7
+     - 47.74
+     - 50.39
+     - 51.39
+
+.. noise: end
+
+The output noise density at tt from the same run is shown below, with the
+channel shaded.
+
+.. image:: noise_tt.png
 
 7 Power and area
 ================

@@ -1,0 +1,1 @@
+* biquad schematic stand-in of test_noise_table.py

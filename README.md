@@ -115,6 +115,7 @@ The commands below run from the project root on a fresh machine.
 | `make response` | runs the synthesis script (design/flf.py), builds the co-simulated counter, simulates the whole filter at tt with its trim search and writes doc/response_tt.png |
 | `make results RUN="..."` | rewrites the results tables of section 2 and of the datasheet from the last sign-off runs in build/signoff, naming the run |
 | `make curves` | plots the trimmed response at the four corners from the last sign-off run into doc/response_corners.png |
+| `make noise` | runs the noise bench (a .noise estimate of the trimmed filter) at tt, ss_hot, ss_cold and ff_cold one after another, about 7 minutes each, and writes its table into section 6 of the datasheet and the noise density at tt into doc/noise_tt.png |
 | `make flow` | takes the test counter through the OpenROAD flow on ihp-sg13g2 (flow/) and prints its route violations and its setup and hold slack at the slow and fast corners with a 5% derate |
 | `make test` | runs the unit tests (pytest), draws the biquad, then runs `signoff run` whole on each configuration in signoff/ |
 | `make model` | compiles the Verilog-A transconductor of model/ with OpenVAF into build/model/ |
