@@ -13,7 +13,8 @@ MODEL_OSDI := $(patsubst model/%.va,$(MODEL_DIR)/%.osdi,$(wildcard model/*.va))
 NOISE_DIR  := build/noise
 CORNERS    := tt ss_hot ss_cold ff_cold
 
-.PHONY: all response test pytest signoff results curves cosim model crossings noise layout layout-picture flow clean
+.PHONY: all response test pytest signoff results curves cosim model crossings noise mbench records \
+        records-montecarlo records-thd records-fullband records-testmode layout layout-picture flow clean
 
 all: response
 
@@ -74,6 +75,43 @@ noise: cosim
 	    --datasheet doc/datasheet.rst || status=1; \
 	python3 design/plot_noise.py doc/noise_tt.png $(NOISE_DIR)/tt/spec/noise/tt/noise_spectrum.txt || status=1; \
 	exit $$status
+
+# model bench at the four corners for the model records, 3 to 7 minutes of
+# one core each; MBENCH may name earlier runs instead, and MBENCH_RUN then
+# says what made them
+RECORDS_DIR := build/records
+MBENCH      ?= $(RECORDS_DIR)/mbench
+MBENCH_RUN  ?= the model bench of make mbench at commit $(shell git rev-parse --short HEAD)
+RECORDS     := python3 design/model_records.py --mbench $(MBENCH) --mbench-run "$(MBENCH_RUN)"
+
+mbench: cosim model
+	@status=0; \
+	for corner in $(CORNERS); do \
+	    echo "== model bench at $$corner"; \
+	    signoff sim signoff/denflf.toml model --corner $$corner --samples 0 -j 1 \
+	        --out $(MBENCH)/$$corner || status=1; \
+	done; \
+	exit $$status
+
+# records on the model, each written to its section of doc/model_records.rst
+# (failures too) and its plot in doc/; the THD record first runs the
+# integrator bench at each corner's model code for the tanh limit
+records: records-montecarlo records-thd records-fullband records-testmode
+
+records-montecarlo: model
+	$(RECORDS) montecarlo
+
+records-thd: model
+	@status=0; \
+	$(RECORDS) integrator || status=1; \
+	$(RECORDS) thd || status=1; \
+	exit $$status
+
+records-fullband: model
+	$(RECORDS) fullband
+
+records-testmode: cosim model
+	$(RECORDS) testmode
 
 # ------------------------------------------------------------------------------
 # Behavioural model

@@ -831,3 +831,56 @@ def worst(values, kind="min"):
     if not np.all(np.isfinite(values)):
         raise MeasureError("values hold non-finite entries")
     return float(values.min() if kind == "min" else values.max())
+
+
+# ------------------------------------------------------------------------------
+# Sample sets and level sweeps
+# ------------------------------------------------------------------------------
+
+def passing_samples(samples, limits):
+    """Indices of the samples whose every limited figure lies inside its limit.
+
+    limits maps a figure to (low, high), either of which may be None. A
+    sample that lacks a limited figure, or holds a non-finite one, raises,
+    so that a failed sample is never counted as a pass or left out.
+    """
+    if not limits:
+        raise MeasureError("no limits to judge the samples against")
+    samples = list(samples)
+    if not samples:
+        raise MeasureError("no samples to judge")
+    passing = []
+    for index, sample in enumerate(samples):
+        inside = True
+        for name, (low, high) in limits.items():
+            if name not in sample:
+                raise MeasureError(f"sample {index} has no {name}")
+            value = _number(sample[name], f"{name} of sample {index}")
+            if low is not None and value < low or high is not None and value > high:
+                inside = False
+        if inside:
+            passing.append(index)
+    return passing
+
+
+def compression_point(levels, gains_db, drop_db=1.0):
+    """Input level where the gain first falls drop_db below its value at the lowest level.
+
+    Linear in dB against log level between neighbouring points. A gain that
+    never falls that far inside the sweep raises, because the point then
+    lies beyond the data.
+    """
+    levels = _axis(levels, "input levels", minimum=2)
+    if levels[0] <= 0:
+        raise MeasureError("input levels must be positive")
+    gains_db = _values(gains_db, levels, "gain").real
+    drop_db = _positive(drop_db, "gain drop")
+    target = gains_db[0] - drop_db
+    below = np.flatnonzero(gains_db <= target)
+    if below.size == 0:
+        raise MeasureError(f"the gain falls by at most {gains_db[0] - gains_db.min():.3g} dB in the sweep, "
+                           f"not {drop_db:g} dB")
+    index = below[0]
+    x0, x1 = math.log(levels[index - 1]), math.log(levels[index])
+    y0, y1 = gains_db[index - 1], gains_db[index]
+    return float(math.exp(x0 + (target - y0) * (x1 - x0) / (y1 - y0)))

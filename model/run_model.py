@@ -94,7 +94,7 @@ def instance(values, names=None):
     return " ".join(f"{name}={value:.9g}" for name, value in values.items() if names is None or name in names)
 
 
-def simulate(values, folder):
+def simulate(values, folder, start=0.3e6, stop=6e6):
     data = Path(folder).resolve() / "model_ac.txt"
     body = f"""vsp sp 0 dc 0 ac 0.5
 vsn sn 0 dc 0 ac -0.5
@@ -103,7 +103,7 @@ rsn sn inn 1k
 cload outp outn 2p
 xdut inp inn outp outn 0 denflf_model {instance(values)}
 """
-    control = (f"ac dec 400 0.3e6 6e6\nwrdata {data} v(outp)-v(outn) v(xdut.v1p)-v(xdut.v1n) "
+    control = (f"ac dec 400 {start:g} {stop:g}\nwrdata {data} v(outp)-v(outn) v(xdut.v1p)-v(xdut.v1n) "
                "v(xdut.v2p)-v(xdut.v2n) v(xdut.v3p)-v(xdut.v3n) v(inp)-v(inn)")
     run_deck(folder, "model_ac", body, control)
     freq, (out, v1, v2, v3, pins) = measure.read_ac(data, vectors=5)

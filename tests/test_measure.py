@@ -912,3 +912,61 @@ def test_transconductor_garbled_data_raises():
         m.transconductor_figures(freq, g, pole_gm(freq, 376.5e-6, 1e9), 0.1, 2e6)
     with pytest.raises(m.MeasureError):
         m.transconductor_figures(freq[:5], g, pole_gm(freq, 376.5e-6, 1e9), 0.1, 2e6)
+
+
+# ------------------------------------------------------------------------------
+# Sample sets and level sweeps
+# ------------------------------------------------------------------------------
+
+LIMITS = {"ripple_db": (None, 1.0), "fc_error_pct": (-3.0, 3.0)}
+
+
+def test_passing_samples_judges_every_limit():
+    samples = [{"ripple_db": 0.5, "fc_error_pct": 0.0}, {"ripple_db": 1.2, "fc_error_pct": 0.0},
+               {"ripple_db": 0.9, "fc_error_pct": -3.5}, {"ripple_db": 1.0, "fc_error_pct": 3.0}]
+    assert m.passing_samples(samples, LIMITS) == [0, 3]
+    assert m.passing_samples(samples[::-1], LIMITS) == [0, 3]
+    assert m.passing_samples(samples, {"fc_error_pct": (-3.0, 3.0)}) == [0, 1, 3]
+
+
+def test_passing_samples_sign_of_a_limit():
+    samples = [{"fc_error_pct": 2.0}, {"fc_error_pct": -2.0}]
+    assert m.passing_samples(samples, {"fc_error_pct": (0.0, None)}) == [0]
+    assert m.passing_samples(samples, {"fc_error_pct": (None, 0.0)}) == [1]
+
+
+@pytest.mark.parametrize("samples, limits", [
+    ([{"ripple_db": 0.5}], LIMITS),
+    ([{"ripple_db": float("nan"), "fc_error_pct": 0.0}], LIMITS),
+    ([{"ripple_db": "0.5x", "fc_error_pct": 0.0}], LIMITS),
+    ([], LIMITS),
+    ([{"ripple_db": 0.5, "fc_error_pct": 0.0}], {}),
+])
+def test_passing_samples_bad_input_raises(samples, limits):
+    with pytest.raises(MeasureError):
+        m.passing_samples(samples, limits)
+
+
+def test_compression_point_known_answer():
+    levels, gains = [1.0, 2.0, 4.0], [0.0, -0.5, -2.0]
+    assert m.compression_point(levels, gains) == pytest.approx(2 * 2 ** (1 / 3), rel=1e-9)
+    assert m.compression_point(levels, gains, drop_db=0.5) == pytest.approx(2.0, rel=1e-9)
+    assert m.compression_point(levels, [-3.0, -3.5, -5.0]) == pytest.approx(2 * 2 ** (1 / 3), rel=1e-9)
+
+
+def test_compression_point_needs_a_fall():
+    with pytest.raises(MeasureError, match="falls by at most"):
+        m.compression_point([1.0, 2.0, 4.0], [0.0, 0.5, 2.0])
+    with pytest.raises(MeasureError, match="falls by at most"):
+        m.compression_point([1.0, 2.0, 4.0], [0.0, -0.2, -0.9])
+
+
+@pytest.mark.parametrize("levels, gains", [
+    ([1.0, 4.0, 2.0], [0.0, -2.0, -0.5]),
+    ([0.0, 2.0, 4.0], [0.0, -0.5, -2.0]),
+    ([1.0, 2.0, 4.0], [0.0, float("nan"), -2.0]),
+    ([1.0, 2.0, 4.0], [0.0, -2.0]),
+])
+def test_compression_point_bad_input_raises(levels, gains):
+    with pytest.raises(MeasureError):
+        m.compression_point(levels, gains)
