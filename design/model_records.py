@@ -599,7 +599,7 @@ TEXTS = {"montecarlo": montecarlo_text, "thd": thd_text, "fullband": fullband_te
 def section(name, record):
     lines = [f"Written by design/model_records.py from {record['run']} on the model, with parameters from "
              f"{record['parameters']}. Every figure is the model's. ngspice took "
-             f"{record['cpu_s']:.0f} s of CPU time.", ""]
+             f"{record['cpu_s']:.1f} s of CPU time.", ""]
     if record.get("error"):
         lines.append(f"The run failed: {record['error']}")
     else:
@@ -749,7 +749,7 @@ def main(argv=None):
     if record.get("error"):
         print(f"model_records: {args.record} failed: {record['error']}", file=sys.stderr)
     print(f"model_records: {args.record} written to {DOCUMENT.relative_to(ROOT)} "
-          f"({record['cpu_s']:.0f} s of ngspice CPU)")
+          f"({record['cpu_s']:.1f} s of ngspice CPU)")
     return status
 
 
