@@ -448,9 +448,13 @@ def integrator(args):
 # Document
 # ------------------------------------------------------------------------------
 
+# what a record's figures depend on, for the commit that names its run
+SOURCES = ["benches", "circuits", "design", "model", "rtl", "Makefile", "signoff/denflf.toml"]
+
+
 def commit_name():
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc"],
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", *SOURCES],
                              cwd=ROOT, capture_output=True, text=True)
     name = head.stdout.strip() or "unknown"
     return name + (" with uncommitted changes" if changed.stdout.strip() else "")
