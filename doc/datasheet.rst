@@ -618,6 +618,28 @@ in section 4 on the schematic, is shown below.
 
 .. image:: response_corners.png
 
+The response of the behavioural model from 0.1 to 20 MHz at the four
+corners, each at its model bench code, is shown below. It comes from
+``make records-fullband`` at commit 00a24c7 on the model (denflf model
+records, section 3).
+
+.. image:: model_response_full.png
+
+THD and the gain of the 2.0 MHz tone against the differential input level
+are shown below for the model at the four corners, from ``make records-thd``
+at commit 00a24c7 on the model with the integrator's measured compression
+(denflf model records, section 2). The crosses are the thd bench at
+200 mVpp on the schematic, from the run named in section 4.
+
+.. image:: model_thd.png
+
+The test oscillation at BP1 and the count of the Verilated test_counter are
+shown below for the model at tt and code 16, from ``make records-testmode``
+at commit 00a24c7 on the model (denflf model records, section 4). osc_en
+rises at the dotted line and done at the dashed one.
+
+.. image:: model_testmode.png
+
 The drawn biquad is shown below.
 
 .. image:: biquad_layout.png

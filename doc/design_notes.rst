@@ -752,3 +752,79 @@ planted fault tests/faults/booster_tail.patch, applied by hand to a copy of
 the same commit) the integrator's phase error went from -5.31 to -7.76 mrad
 at tt, the model biquads' Q0 rose to 17.09 to 17.28 and model_q0_max failed,
 while model_fc stayed met at +0.13%.
+
+1.31 Records on the model
+-------------------------
+
+``make records`` runs four records on the behavioural model that CI does
+not run, each written to its section of the denflf model records with its
+run. The parameter sets are those of the model bench at commit 9104757
+(note 1.29). The records that drive a large signal take the tanh limit from
+the integrator bench at each corner's model code, where the model bench
+keeps the AC default of 250 mV. The limits that give the integrator's Gm
+ratio at 100 mV are listed in the table below.
+
+=========  ====  ==================  ================
+corner     code  Gm ratio at 100 mV  tanh limit (mV)
+=========  ====  ==================  ================
+tt         16    0.971               288
+ss_hot     29    0.990               499
+ss_cold    29    0.972               294
+ff_cold    3     0.919               166
+=========  ====  ==================  ================
+
+The mismatch record draws 100 samples at tt with seed 1, each held at
+code 16. The Gm sigma of an integrator, 0.123%, is taken from the f0
+spread of the ac bench's eight mismatch samples (mean range 0.147% between
+three biquads, so 0.087% sigma of one f0). The kit's cap_cmim mismatch
+gives each floating node 0.007%, too little to matter. The small
+transconductors are scaled copies of the unit, so their sigma is assumed
+to be the integrator's over the root of their k. This scaling is not
+measured. The model's samples give a mean f0 spread of 0.168%, near the
+0.147% of the transistor samples that set the sigma. The ripple is
+0.23 to 1.12 dB (mean 0.53 dB, 0.52 dB without mismatch), and one sample
+of 100 misses the 1.0 dB row. The fc error stays within -0.60 to -0.34%.
+
+The THD record sweeps the 2.0 MHz tone from 25 mVpp until the tone gain
+has fallen 1.5 dB. THD at 200 mVpp lies within 0.8 dB of the thd bench on
+the schematic at tt, ss_hot and ff_cold, and 3.5 dB below it at ss_cold.
+The model's tone gain is 0.20 to 0.56 dB above the schematic's. Most of
+that difference is already in the small-signal gain at 2.0 MHz, as the
+table below shows. The schematic's small-signal gain is the noise bench's
+(make noise at c3a7ca8), and the compression is the 200 mVpp gain less the
+small-signal gain.
+
+=========  ============  ============  ================  ============  ============  ================
+corner     model,        model,        model             schematic,    schematic,    schematic
+           25 mVpp (dB)  200 mVpp      compression (dB)  small signal  200 mVpp      compression (dB)
+                         (dB)                            (dB)          (dB)
+=========  ============  ============  ================  ============  ============  ================
+tt         -0.09         -1.08         -1.00             -0.21         -1.28         -1.08
+ss_hot     -0.63         -0.91         -0.28             -1.03         -1.47         -0.44
+ss_cold    -0.35         -1.29         -0.94             -0.66         -1.54         -0.88
+ff_cold    +0.08         -2.03         -2.11             +0.10         -2.34         -2.44
+=========  ============  ============  ================  ============  ============  ================
+
+The model reaches its 1 dB compression point at 200 mVpp at tt, 205 mVpp
+at ss_cold, 350 mVpp at ss_hot and 125 mVpp at ff_cold. The specified
+200 mVpp therefore sits at the filter's compression point at tt and
+ss_cold, and past it at ff_cold, where the integrators' Gm at 100 mV has
+fallen to 0.919. This is the tone_gain miss at ff_cold. THD stays below
+-39 dB at 200 mVpp at every corner. At ss_cold the tone gain holds at
+-1.80 dB from 250 to 300 mVpp and falls to -4.1 dB at 400 mVpp, which a
+single tanh does not explain and is not followed further.
+
+The full band from 0.1 to 20 MHz shows no rebound of the stopband above
+6 MHz at any corner, where the least attenuation is 45.4 dB. The ripple
+differs from the model bench's at the same parameters by up to 0.012 dB,
+because the wider sweep samples the passband at other points.
+
+In test mode at tt and code 16 the start step puts BP1 at 23.8 mV in the
+first period, above the 22.7 mV at which the oscillation settles, so the
+start has no growth to time and is recorded as within the first period.
+The count is 199 against 198.30 expected from BP1's crossings, and 0.08%
+above the model's fc. The oscillation runs 0.27% below fc.
+
+One whole ``make records`` took 4.8 minutes of CPU, almost all of it in
+the integrator bench. The four model records alone took about 10 s of
+ngspice.

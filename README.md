@@ -116,6 +116,8 @@ The commands below run from the project root on a fresh machine.
 | `make results RUN="..."` | rewrites the results tables of section 2 and of the datasheet from the last sign-off runs in build/signoff, naming the run |
 | `make curves` | plots the trimmed response at the four corners from the last sign-off run into doc/response_corners.png |
 | `make noise` | runs the noise bench (a .noise estimate of the trimmed filter) at tt, ss_hot, ss_cold and ff_cold one after another, about 7 minutes each, and writes its table into section 6 of the datasheet and the noise density at tt into doc/noise_tt.png |
+| `make mbench` | runs the model bench at the four corners one after another (3 to 7 minutes each) into build/records/mbench, the parameter sets of the model records |
+| `make records` | runs the records on the behavioural model that CI does not (100 mismatch samples at tt with the yield of the ripple and fc rows, THD and tone gain against input level with the integrator bench's compression, the full band from 0.1 to 20 MHz, the test oscillation with the Verilated counter) and writes each into doc/model_records.rst with its plot; `MBENCH=DIR MBENCH_RUN="..."` takes the parameter sets from earlier model bench runs. Each part is also a target of its own (records-montecarlo, records-thd, records-fullband, records-testmode). About 3 minutes, mostly the integrator bench |
 | `make flow` | takes the test counter through the OpenROAD flow on ihp-sg13g2 (flow/) and prints its route violations and its setup and hold slack at the slow and fast corners with a 5% derate |
 | `make test` | runs the unit tests (pytest), draws the biquad, then runs `signoff run` whole on each configuration in signoff/ |
 | `make model` | compiles the Verilog-A transconductor of model/ with OpenVAF into build/model/ |
@@ -143,7 +145,7 @@ The table below lists where each part of the IP lives.
 | rtl/ | test_counter.sv, the test-mode sequencer and edge counter |
 | flow/ | the counter's OpenROAD flow configuration, constraints, its run script (run_flow.py) and the timing script of each corner |
 | benches/ | ngspice testbenches (whole filter, integrator, resonator, servo, start-up, test mode, CMFB loops, damping CM loop, transconductor families), the whole-filter bench library with the trim search (filter.py) and the measurement library (measure.py) |
-| design/ | FLF synthesis (flf.py), gm/ID tables (gmid.py), crossing runs (crossings.py), the README's results tables (results.py) and the response plot |
+| design/ | FLF synthesis (flf.py), gm/ID tables (gmid.py), crossing runs (crossings.py), the model records (model_records.py), the README's results tables (results.py) and the response plot |
 | model/ | the behavioural transconductor (gm_ota.va), the model netlist of the filter, its parameter extraction and its AC run |
 | tests/ | pytest tests, the counter and reset testbenches, the planted faults and test inputs in tests/cases/ |
-| doc/ | the datasheet, design review, design notes, the crossing runs (crossings.rst), the response plot and the layout picture |
+| doc/ | the datasheet, design review, design notes, the crossing runs (crossings.rst), the model records (model_records.rst), the response plot, the model's plots and the layout picture |
