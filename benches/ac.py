@@ -4,6 +4,7 @@
 
 import filter as bench
 import measure
+import trim
 
 
 def resonators(response):
@@ -22,8 +23,7 @@ def resonators(response):
 
 def ac():
     context = bench.Context()
-    code, tried = bench.trim_search(context)
-    values = {"trim_code": code, "trim_fc_27c_mhz": tried[code] / 1e6}
+    code, values, _ = trim.search(context)
 
     response = bench.ac_response(context, "ac_trimmed", context.header, code, 0.3e6, 6e6)
     freq, out = response["freq"], response["out"]

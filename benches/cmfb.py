@@ -10,6 +10,7 @@ import numpy as np
 
 import filter as bench
 import measure
+import trim
 
 # The cells' wrappers are read from their files and given two RF ports at
 # the join of the CMFB amplifier (cmo) and the sinks it drives (cmi): a
@@ -175,9 +176,7 @@ def report_combined(values, name, freq, combined):
 
 def cmfb():
     context = bench.Context()
-    code = bench.forced_code()
-    if code is None:
-        code, _ = bench.trim_search(context)
+    code, values = trim.trimmed(context)
     freq, loops = None, {}
     for number, group in enumerate(GROUPS, 1):
         found, measured = measure_group(context, code, number, group)
@@ -194,7 +193,6 @@ def cmfb():
     # here. The combined loop is the return ratio the node really has; where
     # the integrator holds the node it stays under unity, so it can't
     # oscillate by itself and gives no margin, only a note with its peak.
-    values = {"trim_code": code}
     missing = []
     for family, members in FAMILIES.items():
         margins = []

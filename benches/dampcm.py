@@ -7,7 +7,7 @@ import re
 
 import filter as bench
 import measure
-import resonator
+import trim
 
 # The loop is broken in xd alone, with every other loop of the biquad closed.
 # It stays under unity at every frequency, because xia holds bp, so its
@@ -92,9 +92,7 @@ def printed(text, name):
 
 def dampcm():
     context = bench.Context()
-    code = bench.forced_code()
-    if code is None:
-        code = resonator.trim_search(context)
+    code, values = trim.trimmed(context)
 
     biquad = (bench.ROOT / "circuits" / "biquad.sp").read_text()
     data = context.folder / "damping"
@@ -105,8 +103,7 @@ def dampcm():
     # A loop that is positive feedback at 10 Hz reads near 180 deg there and
     # has no gain margin, so only its phase is printed and the margin row
     # then has no value.
-    values = {
-        "trim_code": code,
+    values |= {
         "damping_cm_dc_phase_deg": math.degrees(measure.phase_at(freq, gain, freq[0])),
         "damping_cm_dc_gain_db": measure.gain_at_db(freq, gain, freq[0]),
         "damping_cm_error_mv": printed(text, "cm_error_mv"),

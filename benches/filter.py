@@ -211,36 +211,34 @@ def centre(context, name, header, code):
 
 
 # ------------------------------------------------------------------------------
-# Trim search
+# Trim bisection
 # ------------------------------------------------------------------------------
 
-def trim_search(context, target=F_CENTRE):
-    """Bisect the transistor-level centre frequency at 27 C and 1.2 V.
+def nearest_code(value_of, target):
+    """Bisect a figure that rises with the code; the code whose figure is nearest the target.
 
-    fc rises with the code. The code nearest the target in log frequency is
-    returned with the table of codes tried.
+    A tie goes to the lower code. A figure that is not a finite positive
+    number, or that does not rise over the last pair, stops the search.
     """
-    header = context.at_trim_conditions()
-    tried = {}
+    target = measure._positive(target, "target")
 
-    def fc_of(code):
-        if code not in tried:
-            tried[code] = centre(context, f"trim_code{code}", header, code)
-        return tried[code]
+    def checked(code):
+        value = value_of(code)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise BenchError(f"code {code} gave {value!r}, not a positive number")
+        return value
 
-    return nearest_code(fc_of, target), tried
-
-
-def nearest_code(fc_of, target=F_CENTRE):
-    """Bisect a centre frequency that rises with the code; the code nearest the target in log frequency."""
     low, high = 0, 2 ** TRIM_BITS - 1
     while high - low > 1:
         middle = (low + high) // 2
-        if fc_of(middle) < target:
+        if checked(middle) < target:
             low = middle
         else:
             high = middle
-    return min((low, high), key=lambda code: abs(math.log(fc_of(code) / target)))
+    if checked(low) >= checked(high):
+        raise BenchError(f"the figure does not rise from code {low} ({checked(low):.6g}) "
+                         f"to code {high} ({checked(high):.6g})")
+    return min((low, high), key=lambda code: abs(checked(code) - target))
 
 
 def report(values):

@@ -7,14 +7,13 @@ import re
 
 import filter as bench
 import measure
+import trim
 
 F0 = bench.F_CENTRE
 
 # The integrator drives its own 28.5 pF (two arrays as in the biquad, with the
 # 2 pF common-mode capacitors) and the next integrator's input; its inputs sit
-# at vcm. The code is the one that puts this integrator's own unity-gain
-# frequency Gm / 2 pi C at f0 at 27 C and 1.2 V, a stand-in for the filter's
-# trim that needs no whole-filter run.
+# at vcm.
 LOAD = """\
 xc1 outp outn cap_cmim w=48.7u l=48.7u
 xc2 outp outn cap_cmim w=48.7u l=48.7u
@@ -74,25 +73,6 @@ def unity_frequency(context, name, header, code):
     return math.exp(x0 - y0 * (x1 - x0) / (y1 - y0))
 
 
-def trim_search(context):
-    header = context.at_trim_conditions()
-    tried = {}
-
-    def f_of(code):
-        if code not in tried:
-            tried[code] = unity_frequency(context, f"trim_code{code}", header, code)
-        return tried[code]
-
-    low, high = 0, 2 ** bench.TRIM_BITS - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if f_of(middle) < F0:
-            low = middle
-        else:
-            high = middle
-    return min((low, high), key=lambda code: abs(math.log(f_of(code) / F0)))
-
-
 def small_signal(context, code):
     data = context.folder / "ac.txt"
     probes = [f"@n.xdut.xcore.{name}.nsg13_lv_{kind}mos[{quantity}]"
@@ -148,10 +128,7 @@ def large_signal(context, code):
 
 def integrator():
     context = bench.Context()
-    code = bench.forced_code()
-    if code is None:
-        code = trim_search(context)
-    values = {"trim_code": code}
+    code, values = trim.trimmed(context)
     values |= small_signal(context, code)
     values |= large_signal(context, code)
     bench.report(values)

@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import copy
-import math
 import re
 import sys
 
@@ -11,13 +10,13 @@ import family
 import filter as bench
 import integrator
 import measure
+import trim
 
 sys.path.insert(0, str(bench.ROOT / "model"))
 import parameters as p  # noqa: E402
 import run_model  # noqa: E402
 
 F0 = bench.F_CENTRE
-REFERENCE_CODE = 16
 
 OTA_GM = re.compile(r"(?m)^(x\w+) (\S+) (\S+) (\S+) (\S+) \S+ .*\bota_gm k=([0-9.]+)\s*$")
 SLICER = re.compile(r"(?m)^(x\w+) (\S+) (\S+) \S+ \S+ \S+ \S+ \S+ slicer\s*$")
@@ -172,35 +171,6 @@ def model_figures(values, folder):
 
 
 # ------------------------------------------------------------------------------
-# Trim on the model
-# ------------------------------------------------------------------------------
-
-def model_trim(context):
-    """Code whose model fc at 27 C and 1.2 V is nearest f0.
-
-    The model is built at code 16 under the trim conditions. Every other
-    code scales its unit Gm by the integrator's unity frequency there, which
-    moves with Gm alone because the capacitance is fixed.
-    """
-    trim = part(context, "trim", context.at_trim_conditions())
-    reference = blocks(trim, REFERENCE_CODE)
-    base = parameter_set(reference)
-    tried = {}
-
-    def fc_of(code):
-        if code not in tried:
-            f_unity = reference["f_unity"]
-            if code != REFERENCE_CODE:
-                f_unity = integrator.unity_frequency(trim, f"unity_code{code}", trim.header, code)
-            values = base | {"gu": base["gu"] * f_unity / reference["f_unity"]}
-            tried[code] = 1e6 * model_figures(values, trim.folder / f"model_code{code}")["fc_mhz"]
-        return tried[code]
-
-    code = bench.nearest_code(fc_of)
-    return code, tried[code], (trim.header, reference)
-
-
-# ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
 
@@ -229,15 +199,13 @@ def q0_extremes(biquads):
 def model_bench():
     context = bench.Context()
     code = bench.forced_code()
-    values = {}
+    values = {"trim_code": code}
     reference = None
     if code is None:
-        code, fc_27c, reference = model_trim(context)
-        values["model_trim_fc_27c_mhz"] = fc_27c / 1e6
-    values = {"trim_code": code} | values
+        code, values, reference = trim.search(context)
 
     # at tt the trim conditions are the corner's, so code 16 is measured once
-    if reference is not None and reference[0] == context.header and code == REFERENCE_CODE:
+    if reference is not None and reference[0] == context.header and code == trim.REFERENCE_CODE:
         figures = reference[1]
     else:
         figures = blocks(part(context, "corner", context.header), code)

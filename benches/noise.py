@@ -6,6 +6,7 @@ import math
 
 import filter as bench
 import measure
+import trim
 
 F_TONE = 2.0e6
 TONE_PEAK = 0.1         # 200 mVpp differential at the source
@@ -34,7 +35,7 @@ def noise_fixture(code):
 # breaks .noise.
 def noise():
     context = bench.Context()
-    code, _ = bench.trim_search(context)
+    code, values, _ = trim.search(context)
 
     data = context.folder / "noise_spectrum.txt"
     control = "\n".join([
@@ -55,8 +56,7 @@ def noise():
     noise_channel = measure.integrated_noise(freq, output, *channel)
     tone_rms = TONE_PEAK * 10 ** (measure.gain_at_db(freq, gain, F_TONE) / 20) / math.sqrt(2)
 
-    bench.report({
-        "trim_code": code,
+    bench.report(values | {
         "fc_mhz": fc / 1e6,
         "gain_2mhz_db": measure.gain_at_db(freq, gain, F_TONE),
         "noise_fc_nv_rthz": 1e9 * measure.density_at(freq, output, fc),

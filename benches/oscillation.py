@@ -86,6 +86,11 @@ def count_at(freq, window_cycles=WINDOW_CYCLES, f_ref=F_REF):
     return 2 * measure._positive(freq, "frequency") * window_cycles / measure._positive(f_ref, "reference")
 
 
+def trace_count(t, v, t_from, t_to, window_cycles=WINDOW_CYCLES, f_ref=F_REF):
+    """Count that the oscillation between t_from and t_to would give over the count window."""
+    return count_at(crossing_frequency(t, v, t_from, t_to), window_cycles, f_ref)
+
+
 # ------------------------------------------------------------------------------
 # Small-signal f0
 # ------------------------------------------------------------------------------

@@ -7,6 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import filter as bench
 import measure
+import trim
 
 T_RAMP = 2e-6
 T_EDGE = 14e-6
@@ -170,10 +171,10 @@ def testmode():
     context = bench.Context()
     orders = orders_at(os.environ.get("SIGNOFF_CORNER"))
     print(f"note: pin orders run: {', '.join(orders)}")
-    code, _ = bench.trim_search(context)
+    code, values, _ = trim.search(context)
     response = bench.ac_response(context, "ac_trimmed", context.header, code, 1.0e6, 4.0e6, per_decade=300)
     fc = measure.centre_frequency(response["freq"], response["out"])
-    values = {"trim_code": code, "fc_mhz": fc / 1e6}
+    values["fc_mhz"] = fc / 1e6
     # the pin orders run side by side, one ngspice thread each
     with ThreadPoolExecutor(max_workers=2) as pool:
         runs = [pool.submit(oscillation, context, code, order, fc) for order in orders]

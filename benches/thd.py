@@ -4,6 +4,7 @@
 
 import filter as bench
 import measure
+import trim
 
 F_TONE = 2.0e6
 PERIODS = 20
@@ -11,7 +12,7 @@ PERIODS = 20
 
 def thd():
     context = bench.Context()
-    code, _ = bench.trim_search(context)
+    code, values, _ = trim.search(context)
 
     data = context.folder / "tone.txt"
     # 30 us lets the resonators settle; the last 20 periods are analysed
@@ -23,8 +24,7 @@ def thd():
     bench.run(context, "tone", context.header, bench.fixture(code, source="tone"), control)
     time, (out, source) = measure.read_tran(data, vectors=2)
     distortion, amplitude = measure.thd_db(time, out, F_TONE, PERIODS)
-    bench.report({
-        "trim_code": code,
+    bench.report(values | {
         "thd_db": distortion,
         "out_amplitude_mv": 1000 * amplitude,
         "gain_db": measure.tone_gain_db(time, source, out, F_TONE, PERIODS),

@@ -1,0 +1,110 @@
+# ==============================================================================
+# trim.py : trim search on the model's test-mode count
+# ==============================================================================
+
+from pathlib import Path
+
+import filter as bench
+import integrator
+import measure
+import model
+import oscillation
+
+REFERENCE_CODE = 16
+
+# The count runs below the small-signal f0 because the integrators and the
+# test damping compress at the test amplitude. The target takes off the
+# model's own pull at code 16 (counter bench, design notes 1.28), the same
+# number that the tester's procedure uses.
+PULL_PCT     = -0.145
+TARGET_COUNT = oscillation.count_at(bench.F_CENTRE) * (1 + PULL_PCT / 100)
+
+# test-mode transient of the model, timed as the counter: osc_en, 15 us to
+# settle, then the 50 us window
+T_OSC_EN     = 0.2e-6
+T_SETTLE     = 15e-6
+T_WINDOW     = 50e-6
+T_STOP       = T_OSC_EN + T_SETTLE + T_WINDOW
+T_MAX_STEP   = 2e-9
+
+
+# ------------------------------------------------------------------------------
+# Model count
+# ------------------------------------------------------------------------------
+
+def count_deck(values, data):
+    body = "\n".join([
+        f"vos osc_en 0 pwl(0 0 {T_OSC_EN} 0 {T_OSC_EN + 2e-9} 1.2)",
+        "cload outp outn 2p",
+        f"xdut 0 0 outp outn osc_en denflf_model {model.run_model.instance(values)}",
+    ]) + "\n"
+    control = "\n".join([
+        "option reltol=1e-4",
+        "save xdut.v1p xdut.v1n",
+        f"tran 1n {T_STOP:.6g} 0 {T_MAX_STEP:.6g}",
+        f"wrdata {data} v(xdut.v1p)-v(xdut.v1n)",
+    ])
+    return body, control
+
+
+def model_count(values, folder):
+    """Count that the model predicts in test mode, from BP1 over the count window."""
+    data = Path(folder).resolve() / "count_tran.txt"
+    model.run_model.run_deck(folder, "count_tran", *count_deck(values, data))
+    time, (bp1,) = measure.read_tran(data, vectors=1)
+    return oscillation.trace_count(time, bp1, T_OSC_EN + T_SETTLE, T_STOP)
+
+
+# ------------------------------------------------------------------------------
+# Search
+# ------------------------------------------------------------------------------
+
+def search(context):
+    """Code whose model count at 27 C and 1.2 V is nearest TARGET_COUNT.
+
+    The model is built at code 16 under the trim conditions with the
+    corner's process and passives. Every other code scales its unit Gm by
+    the integrator's unity frequency there, which moves with Gm alone
+    because the capacitance is fixed. Returns the code, the printed figures
+    and the trim header with its block figures at code 16.
+    """
+    trim = model.part(context, "trim", context.at_trim_conditions())
+    reference = model.blocks(trim, REFERENCE_CODE)
+    base = model.parameter_set(reference)
+    tried = {}
+
+    def values_at(code):
+        if code not in tried:
+            f_unity = reference["f_unity"]
+            if code != REFERENCE_CODE:
+                f_unity = integrator.unity_frequency(trim, f"unity_code{code}", trim.header, code)
+            tried[code] = base | {"gu": base["gu"] * f_unity / reference["f_unity"]}
+        return tried[code]
+
+    counts = {}
+
+    def count_of(code):
+        if code not in counts:
+            counts[code] = model_count(values_at(code), trim.folder / f"model_code{code}")
+        return counts[code]
+
+    code = bench.nearest_code(count_of, TARGET_COUNT)
+    fc = model.model_figures(values_at(code), trim.folder / f"model_code{code}")["fc_mhz"]
+    figures = {
+        "trim_code": code,
+        "trim_count_model": counts[code],
+        "trim_target_count": TARGET_COUNT,
+        "trim_fc_model_27c_mhz": fc,
+        "trim_codes_tried": len(counts),
+    }
+    return code, figures, (trim.header, reference)
+
+
+def trimmed(context):
+    """Forced code (DENFLF_CODE) or the search's, with the search's figures."""
+    code = bench.forced_code()
+    if code is not None:
+        return code, {"trim_code": code}
+    code, figures, _ = search(context)
+    return code, figures
+
