@@ -86,8 +86,20 @@ def count_at(freq, window_cycles=WINDOW_CYCLES, f_ref=F_REF):
     return 2 * measure._positive(freq, "frequency") * window_cycles / measure._positive(f_ref, "reference")
 
 
-def trace_count(t, v, t_from, t_to, window_cycles=WINDOW_CYCLES, f_ref=F_REF):
-    """Count that the oscillation between t_from and t_to would give over the count window."""
+def trace_count(t, v, t_from, t_to, window_cycles=WINDOW_CYCLES, f_ref=F_REF, span=5e-6, tolerance=0.1):
+    """Count that the oscillation between t_from and t_to would give over the count window.
+
+    A dying or still growing oscillation crosses zero all the same, so the
+    amplitude over the first and last span of the window must agree within
+    the tolerance.
+    """
+    span = measure._positive(span, "span")
+    if t_to - t_from < 2 * span:
+        raise MeasureError(f"a window of {t_to - t_from:.6g} s is shorter than two spans of {span:.6g} s")
+    first = measure.settled_amplitude(t, v, t_from, t_from + span)
+    last = measure.settled_amplitude(t, v, t_to - span, t_to)
+    if not first > 0 or abs(last / first - 1) > tolerance:
+        raise MeasureError(f"the amplitude goes from {first:.4g} to {last:.4g} over the window: not steady")
     return count_at(crossing_frequency(t, v, t_from, t_to), window_cycles, f_ref)
 
 

@@ -114,7 +114,8 @@ The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C, wcs passives),
 ss_cold (1.08 V, -40 C, wcs passives) and ff_cold (1.32 V, -40 C, bcs
 passives). Each bench that needs a trimmed filter runs its own trim search at
 27 C and 1.2 V with the corner's process and passives, then measures at the
-corner. Whole-filter figures come from the schematic. The biquad's Q0 comes
+corner. The search predicts the count of each code on the behavioural model
+and keeps the code whose count is nearest the tester's target (section 5.2). Whole-filter figures come from the schematic. The biquad's Q0 comes
 from its extracted layout, and the counter's flow figures from its routed
 layout. Rows that are not met are listed with their reasons in
 signoff/pending.
@@ -506,18 +507,23 @@ counter at once, with or without clk_ref.
 --------------------
 
 The count is twice the oscillation frequency times 50 us, so 1.9975 MHz
-gives 199.75 and one count is 0.5% of fc. The code is chosen at 27 C and
+gives 199.75 and one count is 0.5% of fc. The oscillation runs slightly
+below the f0 of biquad 1, because the integrators and the test damping
+compress at its amplitude. The model puts this pull at -0.145% at code 16
+and -0.143 and -0.147% at codes 0 and 31 (counter bench on the model at its
+design values, commit 490e737, design notes 1.28), so the target count is
+199.75 lowered by 0.145%, which is 199.46. The code is chosen at 27 C and
 1.2 V as follows:
 
 1. Hold en high and apply a 16 MHz clk_ref.
 2. Set trim[4:0], raise test, wait for done and read count. Drop test.
 3. The count rises by about 3 for each code, so a binary search over the
-   five bits finds the code whose count is nearest 200. Keep that code.
+   five bits finds the code whose count is nearest 199.46. Keep that code.
 
-The oscillation runs slightly below fc, because the integrators compress at
-its amplitude. In the biquad alone this pull is -0.14 to -0.27% at the four
-corners (osc_pull row). The target count is not yet corrected for it, so the
-trimmed fc lands high by about that much.
+On the transistors the pull of biquad 1 alone is -0.14 to -0.27% at the four
+corners (osc_pull row), so up to about 0.13% of it is left after the
+correction. The testbenches of section 4 choose their code in the same way,
+on the count that the model predicts for each code.
 
 6 Noise
 =======
