@@ -59,16 +59,19 @@ def model_count(values, folder):
 # Search
 # ------------------------------------------------------------------------------
 
-def search(context):
+def search(context, netlist=None):
     """Code whose model count at 27 C and 1.2 V is nearest TARGET_COUNT.
 
     The model is built at code 16 under the trim conditions with the
     corner's process and passives. Every other code scales its unit Gm by
     the integrator's unity frequency there, which moves with Gm alone
-    because the capacitance is fixed. Returns the code, the printed figures
-    and the trim header with its block figures at code 16.
+    because the capacitance is fixed. The block decks run on netlist if
+    given, else on the bench's. Returns the code, the printed figures and
+    the trim header with its block figures at code 16.
     """
     trim = model.part(context, "trim", context.at_trim_conditions())
+    if netlist is not None:
+        trim.netlist = netlist
     reference = model.blocks(trim, REFERENCE_CODE)
     base = model.parameter_set(reference)
     tried = {}

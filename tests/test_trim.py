@@ -2,6 +2,7 @@
 # test_trim.py : trim search on the model's count
 # ==============================================================================
 
+import copy
 import math
 import sys
 from pathlib import Path
@@ -149,12 +150,16 @@ class Stub:
 
     def __init__(self, monkeypatch, at16=200.0):
         self.unity_codes = []
-        monkeypatch.setattr(trim.model, "part", lambda context, name, header: context)
-        monkeypatch.setattr(trim.model, "blocks", lambda context, code: {"f_unity": 2e6, "code": code})
+        monkeypatch.setattr(trim.model, "part", lambda context, name, header: copy.copy(context))
+        monkeypatch.setattr(trim.model, "blocks", self.blocks)
         monkeypatch.setattr(trim.model, "parameter_set", lambda figures: {"gu": 400e-6, "cint": 30e-12})
         monkeypatch.setattr(trim.integrator, "unity_frequency", self.unity)
         monkeypatch.setattr(trim, "model_count", lambda values, folder: at16 * values["gu"] / 400e-6)
         monkeypatch.setattr(trim.model, "model_figures", lambda values, folder: {"fc_mhz": values["gu"] / 200e-6})
+
+    def blocks(self, context, code):
+        self.netlist = context.netlist
+        return {"f_unity": 2e6, "code": code}
 
     def unity(self, context, name, header, code):
         self.unity_codes.append(code)
@@ -163,6 +168,7 @@ class Stub:
 
 class Context:
     folder = Path("/nonexistent")
+    netlist = Path("/nonexistent/extracted.spice")
     header = ".temp 27\n.param vdd=1.2\n"
 
     def at_trim_conditions(self):
@@ -186,6 +192,16 @@ def test_search_scales_gm_by_the_unity_frequency(monkeypatch):
     code, figures, _ = trim.search(Context())
     assert code == 12
     assert figures["trim_count_model"] == pytest.approx(trim.TARGET_COUNT * STEP ** 0.4)
+
+
+def test_search_runs_its_decks_on_a_given_netlist(monkeypatch):
+    stub = Stub(monkeypatch)
+    context = Context()
+    trim.search(context)
+    assert stub.netlist == context.netlist
+    trim.search(context, netlist=Path("/nonexistent/denflf.sp"))
+    assert stub.netlist == Path("/nonexistent/denflf.sp")
+    assert context.netlist == Path("/nonexistent/extracted.spice")
 
 
 def test_trimmed_keeps_a_forced_code(monkeypatch):
