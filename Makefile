@@ -21,7 +21,7 @@ all: response
 # Main job: synthesis and the trimmed response at tt
 # ------------------------------------------------------------------------------
 
-response: cosim
+response: cosim model
 	python3 design/flf.py --plot doc/flf_ideal.png
 	signoff sim signoff/denflf.toml ac --corner tt --samples 0
 	python3 design/plot_response.py doc/response_tt.png $(AC_TT)/ac_trimmed.txt --title "denflf at tt, trimmed, schematic"
@@ -63,7 +63,7 @@ crossings: cosim
 # .noise estimate at the four corners, one corner at a time, written to
 # section 6 of the datasheet with the noise density at tt; a corner that
 # fails is written as such and the target fails after the table
-noise: cosim
+noise: cosim model
 	@status=0; \
 	for corner in $(CORNERS); do \
 	    echo "== noise at $$corner"; \

@@ -10,6 +10,7 @@ import family
 import filter as bench
 import integrator
 import measure
+# trim imports this module in turn, so its names are used inside functions only
 import trim
 
 sys.path.insert(0, str(bench.ROOT / "model"))

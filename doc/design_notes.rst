@@ -752,3 +752,74 @@ planted fault tests/faults/booster_tail.patch, applied by hand to a copy of
 the same commit) the integrator's phase error went from -5.31 to -7.76 mrad
 at tt, the model biquads' Q0 rose to 17.09 to 17.28 and model_q0_max failed,
 while model_fc stayed met at +0.13%.
+
+1.30 Trim search on the model
+-----------------------------
+
+Every bench that needs a trimmed filter now picks its code as the tester
+does, from the test-mode count, predicted on the model (benches/trim.py).
+At 27 C and 1.2 V with the corner's process and passives the block decks of
+note 1.29 run at code 16 and give the model's parameter set. Each code that
+the bisection tries scales the unit Gm by the integrator's unity frequency
+at that code. The code kept is the one whose count is nearest the target.
+
+The count of a code comes from a transient of the model in test mode.
+osc_en rises at 0.2 us, and the frequency from BP1's zero crossings between
+15 and 65 us after it, the counter's window, gives twice the frequency
+times 50 us. The amplitude over the first and last 5 us of the window must
+agree within 10%, because a dying oscillation crosses zero as well. The
+other way, biquad 1's small-signal f0 in test mode times one pull figure,
+was not taken. With the same figure in the target it cancels exactly, and
+the search would only set that f0 on 1.9975 MHz. The transient carries the
+pull that the corner's own Gm, loss and loads give, as the tester's count
+does, and costs about 1.5 s of CPU a code. The model's tanh limit is still
+its design value (note 1.29), so the integrators' measured compression is
+not in that pull.
+
+The target is the count of 1.9975 MHz, 199.75, lowered by the model's pull
+at code 16 (-0.145%, note 1.28), which gives 199.46. The tester's procedure
+in the datasheet uses the same figure. Each bench prints trim_count_model,
+trim_target_count and the model's fc at 27 C at the code kept. A code given
+by DENFLF_CODE still replaces the search in the benches that took one
+before. The integrator and dampcm benches had their own stand-ins (the
+integrator's unity frequency and the biquad's f0 on f0) and now take the
+filter's code, so their configurations list ota_gm and slicer as well. The
+resonator bench runs the search on the whole filter's schematic, because
+its netlist under test holds the extracted biquad alone.
+
+The ac bench with the new search is compared with the transistor search in
+the table below. The new figures come from signoff sim of the ac bench at
+each corner on commit e25eba2, one corner after another on one core. The
+transistor search's codes and fc errors are those of the clean-clone CI
+run of commit a45d9f8. Its CPU time is from signoff sim of the ac bench at
+tt on commit 38a32b3 on the same machine. The search's time is read from
+the file times of its run folder, the bench's from the CPU time of the
+whole signoff sim. Every fc comes from the schematic, every count from the
+model.
+
+=========  ============  ==========  ===========  ================  ==========  ==========
+corner     code, model   model       model fc at  fc_error (%),     search      bench CPU
+           / transistor  count       27 C (MHz)   model / tr.       (min)       (min)
+=========  ============  ==========  ===========  ================  ==========  ==========
+tt         16 / 16       198.20      1.9884       -0.575 / -0.575   3.1 / 6.4   7.3 / 11.4
+ss_hot     29 / 28       199.98      2.0067       -0.48 / -1.91     3.2         7.2
+ss_cold    29 / 28       199.98      2.0067       -0.47 / -2.03     3.3         9.1
+ff_cold    3 / 3         200.26      2.0087       +0.56 / +0.56     3.0         7.9
+=========  ============  ==========  ===========  ================  ==========  ==========
+
+At ss_hot and ss_cold the model counts 197.08 at code 28 and 199.98 at code
+29, so it keeps 29. The transistor search kept 28 because the transistors'
+fc at 27 C lies nearer 1.9975 MHz there, while the model's f0 is 0.3 to
+0.4% low at those corners (note 1.29). At 125 C and at -40 C the trimmed fc
+lies below its 27 C value, so code 29 lands nearer the target. Ripple fell from
+0.79 to 0.75 dB at ss_hot and from 0.55 to 0.48 dB at ss_cold. The passband
+gain at ss_hot is -1.02 dB at code 29. The gain_typ row is judged at tt
+alone, where nothing changed.
+
+The model's count lies 0.32% (tt) to 0.35% (ss) below the model's own fc
+at the same code. The pull accounts for 0.145% of that, and the rest is
+biquad 1's test-mode f0 against the whole response, which the target does
+not correct. The thd, noise, testmode, cmfb and dampcm benches were not run
+with the new search. The integrator bench at tt kept code 16 (63.3 dB,
+-5.31 mrad) and the resonator bench at tt on the schematic biquad kept code
+16 (Q0 15.92), both on commit 830a05c.

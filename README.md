@@ -20,7 +20,7 @@ The signal flows from the mixer pins through g_in into biquad 1, and from each r
 
 ## 2 Results
 
-Every whole-filter figure comes from the schematic (transistors, no layout). The biquad's Q0 comes from its extracted layout (capacitance only), at the code of a trim search on its schematic. The benches that need a trimmed filter run their own trim search at 27 C and 1.2 V with the corner's process and passives, which predicts each code's test-mode count on the behavioural model and keeps the code nearest the tester's target, then measure at the corner. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C, wcs passives), ss_cold (1.08 V, -40 C, wcs) and ff_cold (1.32 V, -40 C, bcs).
+Every whole-filter figure comes from the schematic (transistors, no layout). The biquad's Q0 comes from its extracted layout (capacitance only). The benches that need a trimmed filter run their own trim search at 27 C and 1.2 V with the corner's process and passives, which predicts each code's test-mode count on the behavioural model and keeps the code nearest the tester's target, then measure at the corner. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C, wcs passives), ss_cold (1.08 V, -40 C, wcs) and ff_cold (1.32 V, -40 C, bcs).
 
 The datasheet (doc/datasheet.rst) gives the same rows with their margins, the pins, the tester's trim procedure and the curves.
 
@@ -112,7 +112,7 @@ The commands below run from the project root on a fresh machine.
 
 | command | what it does |
 |---|---|
-| `make response` | runs the synthesis script (design/flf.py), builds the co-simulated counter, simulates the whole filter at tt with its trim search and writes doc/response_tt.png |
+| `make response` | runs the synthesis script (design/flf.py), builds the co-simulated counter and the model, simulates the whole filter at tt with its trim search and writes doc/response_tt.png |
 | `make results RUN="..."` | rewrites the results tables of section 2 and of the datasheet from the last sign-off runs in build/signoff, naming the run |
 | `make curves` | plots the trimmed response at the four corners from the last sign-off run into doc/response_corners.png |
 | `make noise` | runs the noise bench (a .noise estimate of the trimmed filter) at tt, ss_hot, ss_cold and ff_cold one after another, about 7 minutes each, and writes its table into section 6 of the datasheet and the noise density at tt into doc/noise_tt.png |
@@ -142,7 +142,7 @@ The table below lists where each part of the IP lives.
 | layout/ | the script that draws the biquad from the kit's PCells (`make layout`), and the script of its picture |
 | rtl/ | test_counter.sv, the test-mode sequencer and edge counter |
 | flow/ | the counter's OpenROAD flow configuration, constraints, its run script (run_flow.py) and the timing script of each corner |
-| benches/ | ngspice testbenches (whole filter, integrator, resonator, servo, start-up, test mode, CMFB loops, damping CM loop, transconductor families), the whole-filter bench library with the trim search (filter.py) and the measurement library (measure.py) |
+| benches/ | ngspice testbenches (whole filter, integrator, resonator, servo, start-up, test mode, CMFB loops, damping CM loop, transconductor families), the whole-filter bench library (filter.py), the trim search on the model (trim.py) and the measurement library (measure.py) |
 | design/ | FLF synthesis (flf.py), gm/ID tables (gmid.py), crossing runs (crossings.py), the README's results tables (results.py) and the response plot |
 | model/ | the behavioural transconductor (gm_ota.va), the model netlist of the filter, its parameter extraction and its AC run |
 | tests/ | pytest tests, the counter and reset testbenches, the planted faults and test inputs in tests/cases/ |
