@@ -809,9 +809,9 @@ ff_cold    3 / 3         200.26      2.0087       +0.56 / +0.56     3.0         
 
 At ss_hot and ss_cold the model counts 197.08 at code 28 and 199.98 at code
 29, so it keeps 29. The transistor search kept 28 because the transistors'
-fc at 27 C lies nearer 1.9975 MHz there, while the model's f0 is 0.3 to
-0.4% low at those corners (note 1.29). At 125 C and at -40 C the trimmed fc
-lies below its 27 C value, so code 29 lands nearer the target. Ripple fell from
+fc at 27 C lies nearer 1.9975 MHz there, while the model's f0 is 0.3 to 0.4%
+low at those corners (note 1.29). At 125 C and at -40 C the trimmed fc lies
+below its 27 C value, so code 29 lands nearer the target. Ripple fell from
 0.79 to 0.75 dB at ss_hot and from 0.55 to 0.48 dB at ss_cold. The passband
 gain at ss_hot is -1.02 dB at code 29. The gain_typ row is judged at tt
 alone, where nothing changed.
@@ -819,7 +819,24 @@ alone, where nothing changed.
 The model's count lies 0.32% (tt) to 0.35% (ss) below the model's own fc
 at the same code. The pull accounts for 0.145% of that, and the rest is
 biquad 1's test-mode f0 against the whole response, which the target does
-not correct. The thd, noise, testmode, cmfb and dampcm benches were not run
-with the new search. The integrator bench at tt kept code 16 (63.3 dB,
--5.31 mrad) and the resonator bench at tt on the schematic biquad kept code
-16 (Q0 15.92), both on commit 830a05c.
+not correct.
+
+The other benches were run with the new search at some corners only, each
+by signoff sim on one core, as listed in the table below (schematic for
+the figures, model for the code). The noise, testmode and cmfb benches
+were not run with it.
+
+==========  =======  ====  ======================================  =========  ========
+bench       corner   code  figures                                 commit     CPU (min)
+==========  =======  ====  ======================================  =========  ========
+integrator  tt       16    63.3 dB, -5.31 mrad                     830a05c    2.9
+resonator   tt       16    Q0 15.92 (schematic biquad)             830a05c    2.8
+model       tt       16    model_fc +0.12%                         4ddd2f9    3.6
+dampcm      tt       16    gain margin 39.9 dB                     4ddd2f9    3.4
+thd         ss_hot   29    tone gain -1.30 dB, THD -57.5 dB        4ddd2f9    6.7
+thd         ss_cold  29    tone gain -1.64 dB, THD -48.6 dB        4ddd2f9    7.1
+==========  =======  ====  ======================================  =========  ========
+
+At code 28 the clean-clone CI run of commit a45d9f8 gave a tone gain of
+-1.47 dB at ss_hot and -1.54 dB at ss_cold, so the new code moves it by
++0.17 and -0.10 dB there, and both stay met.
