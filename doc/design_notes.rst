@@ -26,7 +26,7 @@ parameter).
 -----------------
 
 At ss_cold and 1.08 V an sg13_lv_pmos input pair at the unit's current density
-needs about 0.53 V of |VGS| and 0.12 V across its tail, so the input common
+needs about 0.53 V of ``|VGS|`` and 0.12 V across its tail, so the input common
 mode cannot exceed about 0.41 V. VCM was moved to VDD/3 (0.40 V at 1.2 V),
 from a divider of three rppd resistors in the bias cell.
 
@@ -95,7 +95,7 @@ the sinks are 2 um long, so the integrator keeps 54 to 69 dB and -3.9 to
 1.9 VCM from a resistor drop
 ----------------------------
 
-VCM was first VDD minus the pair's |VGS| minus I_u times 24 kOhm. At ss_hot
+VCM was first VDD minus the pair's ``|VGS|`` minus I_u times 24 kOhm. At ss_hot
 the servo needs 1.9 times the tt current, so the drop reached 0.28 V, VCM
 fell to 0.29 V and the NMOS cascodes left saturation (DC gain 28 dB,
 scratch). A wide PMOS follower on vbp now puts the replica's source one
@@ -225,8 +225,7 @@ output common mode against VCM (mV) of the same decks, before and after the
 change. The first three rows are ota_gm alone, the last two are the nodes of
 the whole filter in normal mode, whose every OTA sees the same share.
 
-============== ============== ============== ============== =======
-
+============== ============== ============== ============== ==============
 case           tt             ss_hot         ss_cold        ff_cold
 ============== ============== ============== ============== ==============
 k = 0.076      0.85 +95 to    0.80 +104 to   0.96 +114 to   0.79 +61 to
@@ -258,14 +257,14 @@ trimmed code (signoff sim on the schematic). Before the change it gave
 (tests/faults/damping_cmfb_sign.patch) stops it at all four corners with
 the loop at 180 degrees at 10 Hz.
 
-======== ==== ================ ================ ===============
-corner   code gain margin (dB) DC loop gain (dB) CM error (mV)
-======== ==== ================ ================ ===============
-tt       16   39.9             -18.0            +10.6
-ss_hot   28   40.2             -16.4            +17.7
-ss_cold  28   43.3             -16.9            +25.4
-ff_cold  2    39.7             -18.2            -2.5
-======== ==== ================ ================ ===============
+======== ==== ================ ================== ===============
+corner   code gain margin (dB) DC loop gain (dB)  CM error (mV)
+======== ==== ================ ================== ===============
+tt       16   39.9             -18.0              +10.6
+ss_hot   28   40.2             -16.4              +17.7
+ss_cold  28   43.3             -16.9              +25.4
+ff_cold  2    39.7             -18.2              -2.5
+======== ==== ================ ================== ===============
 
 The extracted biquad (signoff run signoff/denflf_biquad.toml, SIGNOFF PASS)
 gives Q0 = 16.03, 15.30, 15.45 and 16.08 at tt, ss_hot, ss_cold and ff_cold,
@@ -383,7 +382,6 @@ ramp of 5 us with 50 ns steps. Every deck whose transient operating point
 fails is now run once more on that slower ramp, and the bench says so in
 its output.
 
-=======
 1.21 Test-mode run from a power-up ramp
 ---------------------------------------
 
@@ -504,7 +502,7 @@ the count error of 10.8% came from the slicer, which toggled on samples of
 +9 to +21 mV near the peaks. The slicer alone at ss_hot, fed a 22.7 mV
 peak differential sine at 1.953 MHz and clocked at 16 MHz, gave the right
 78 edges in 20 us for an input common mode of 0.48 V and 86 at 0.52 V, and
-lost edges at 0.60 V: its 3 um input pair had too little |VGS| left under
+lost edges at 0.60 V: its 3 um input pair had too little ``|VGS|`` left under
 a common mode that BP1 reaches at ss_hot (0.48 V in a scratch run of
 biquad 1 alone oscillating into the slicer). With the pair at 12 um in
 four fingers and the tail at 16 um, the slicer alone gives 78 edges from
@@ -522,12 +520,12 @@ by 60 mV in the bench's own AC deck, which left the tails 42 mV in
 saturation, the gain moved by less than 0.1 dB. The loss is in the cascode
 boosters. The operating point at ss_hot puts xb1p 7 mV into triode (VSD
 0.208 V against a VDSAT of 0.214 V), because its VSD is about its own
-|VGS| less the NMOS cascode's VGS and both carry the high current of code
+``|VGS|`` less the NMOS cascode's VGS and both carry the high current of code
 28. Its output conductance rose from 8.4 uS at tt to 21.5 uS, and the
 booster's gain at the folding node fell from 16.8 to 10.0.
 
 The bodies of the boosters' input pairs (xb1p, xb2p, xb1n, xb2n) were
-moved from their sources to vdd, so that the body effect raises |VTH| and
+moved from their sources to vdd, so that the body effect raises ``|VTH|`` and
 xb1p keeps 44 mV of saturation margin at ss_hot. No size was changed.
 The bench's figures before and after are given in the table below
 (integrator bench, schematic).
@@ -752,6 +750,94 @@ planted fault tests/faults/booster_tail.patch, applied by hand to a copy of
 the same commit) the integrator's phase error went from -5.31 to -7.76 mrad
 at tt, the model biquads' Q0 rose to 17.09 to 17.28 and model_q0_max failed,
 while model_fc stayed met at +0.13%.
+
+1.30 Trim search on the model
+-----------------------------
+
+Every bench that needs a trimmed filter now picks its code as the tester
+does, from the test-mode count, predicted on the model (benches/trim.py).
+At 27 C and 1.2 V with the corner's process and passives the block decks of
+note 1.29 run at code 16 and give the model's parameter set. Each code that
+the bisection tries scales the unit Gm by the integrator's unity frequency
+at that code. The code kept is the one whose count is nearest the target.
+
+The count of a code comes from a transient of the model in test mode.
+osc_en rises at 0.2 us, and the frequency from BP1's zero crossings between
+15 and 65 us after it, the counter's window, gives twice the frequency
+times 50 us. The amplitude over the first and last 5 us of the window must
+agree within 10%, because a dying oscillation crosses zero as well. The
+other way, biquad 1's small-signal f0 in test mode times one pull figure,
+was not taken. With the same figure in the target it cancels exactly, and
+the search would only set that f0 on 1.9975 MHz. The transient carries the
+pull that the corner's own Gm, loss and loads give, as the tester's count
+does, and costs about 1.5 s of CPU a code. The model's tanh limit is still
+its design value (note 1.29), so the integrators' measured compression is
+not in that pull.
+
+The target is the count of 1.9975 MHz, 199.75, lowered by the model's pull
+at code 16 (-0.145%, note 1.28), which gives 199.46. The tester's procedure
+in the datasheet uses the same figure. Each bench prints trim_count_model,
+trim_target_count and the model's fc at 27 C at the code kept. A code given
+by DENFLF_CODE still replaces the search in the benches that took one
+before. The integrator and dampcm benches had their own stand-ins (the
+integrator's unity frequency and the biquad's f0 on f0) and now take the
+filter's code, so their configurations list ota_gm and slicer as well. The
+resonator bench runs the search on the whole filter's schematic, because
+its netlist under test holds the extracted biquad alone.
+
+The ac bench with the new search is compared with the transistor search in
+the table below. The new figures come from signoff sim of the ac bench at
+each corner on commit e25eba2, one corner after another on one core. The
+transistor search's codes and fc errors are those of the clean-clone CI
+run of commit a45d9f8. Its CPU time is from signoff sim of the ac bench at
+tt on commit 38a32b3 on the same machine. The search's time is read from
+the file times of its run folder, the bench's from the CPU time of the
+whole signoff sim. Every fc comes from the schematic, every count from the
+model.
+
+=========  ============  ==========  ===========  ================  ==========  ==========
+corner     code, model   model       model fc at  fc_error (%),     search      bench CPU
+           / transistor  count       27 C (MHz)   model / tr.       (min)       (min)
+=========  ============  ==========  ===========  ================  ==========  ==========
+tt         16 / 16       198.20      1.9884       -0.575 / -0.575   3.1 / 6.4   7.3 / 11.4
+ss_hot     29 / 28       199.98      2.0067       -0.48 / -1.91     3.2         7.2
+ss_cold    29 / 28       199.98      2.0067       -0.47 / -2.03     3.3         9.1
+ff_cold    3 / 3         200.26      2.0087       +0.56 / +0.56     3.0         7.9
+=========  ============  ==========  ===========  ================  ==========  ==========
+
+At ss_hot and ss_cold the model counts 197.08 at code 28 and 199.98 at code
+29, so it keeps 29. The transistor search kept 28 because the transistors'
+fc at 27 C lies nearer 1.9975 MHz there, while the model's f0 is 0.3 to 0.4%
+low at those corners (note 1.29). At 125 C and at -40 C the trimmed fc lies
+below its 27 C value, so code 29 lands nearer the target. Ripple fell from
+0.79 to 0.75 dB at ss_hot and from 0.55 to 0.48 dB at ss_cold. The passband
+gain at ss_hot is -1.02 dB at code 29. The gain_typ row is judged at tt
+alone, where nothing changed.
+
+The model's count lies 0.32% (tt) to 0.35% (ss) below the model's own fc
+at the same code. The pull accounts for 0.145% of that, and the rest is
+biquad 1's test-mode f0 against the whole response, which the target does
+not correct.
+
+The other benches were run with the new search at some corners only, each
+by signoff sim on one core, as listed in the table below (schematic for
+the figures, model for the code). The noise, testmode and cmfb benches
+were not run with it.
+
+==========  =======  ====  ======================================  =========  ========
+bench       corner   code  figures                                 commit     CPU (min)
+==========  =======  ====  ======================================  =========  ========
+integrator  tt       16    63.3 dB, -5.31 mrad                     830a05c    2.9
+resonator   tt       16    Q0 15.92 (schematic biquad)             830a05c    2.8
+model       tt       16    model_fc +0.12%                         4ddd2f9    3.6
+dampcm      tt       16    gain margin 39.9 dB                     4ddd2f9    3.4
+thd         ss_hot   29    tone gain -1.30 dB, THD -57.5 dB        4ddd2f9    6.7
+thd         ss_cold  29    tone gain -1.64 dB, THD -48.6 dB        4ddd2f9    7.1
+==========  =======  ====  ======================================  =========  ========
+
+At code 28 the clean-clone CI run of commit a45d9f8 gave a tone gain of
+-1.47 dB at ss_hot and -1.54 dB at ss_cold, so the new code moves it by
++0.17 and -0.10 dB there, and both stay met.
 
 1.31 Records on the model
 -------------------------
