@@ -112,7 +112,11 @@ def oscillation(context, code, order, fc):
         # circuit, which costs about 60% more time points. The bridges and
         # d_cosim integrate nothing, so the default trtol is set back.
         "set xtrtol=7",
-        "option reltol=1e-3 klu",
+        # rshunt puts 1 TOhm from every node to ground, 1 pA at 1 V. Without
+        # it the runs stopped with "timestep too small" 0.6 to 0.8 ns after a
+        # clk_ref edge while the slicer decided, with KLU reporting a singular
+        # matrix at the off OTAs' floating degeneration nodes (design notes).
+        "option reltol=1e-3 klu rshunt=1e12",
         # The run starts from zero with every source at 0 V (uic) and ramps
         # the supply and pins, as at power-up, instead of an operating point.
         # ngspice's own order failed at ss_cold, and a transient operating
