@@ -914,3 +914,45 @@ above the model's fc. The oscillation runs 0.27% below fc.
 One whole ``make records`` took 4.8 minutes of CPU, almost all of it in
 the integrator bench. The four model records alone took about 10 s of
 ngspice.
+
+
+1.33 Test-mode stops cured by a shunt on every node
+---------------------------------------------------
+
+The decks of the test-mode bench from the clean-clone CI run of commit
+a45d9f8 (schematic, codes 16, 28, 28 and 3) were copied and rerun outside
+CI with one option changed at a time. The deck of test_first at tt stops
+at exactly 23.2506 us on every rerun, in 5.4 minutes, so each variant was
+judged first against that stop. Its log ends with six KLU warnings of a
+singular matrix at the internal node of a degeneration resistor in biquad
+2's test damping, which is off in test mode, so its sources float.
+
+The table below lists the variants and what they gave. Counts are the
+counter's, frequencies are read from BP1's zero crossings from 40 to 84 us,
+and the deck column names the corner and the pin order that rose first.
+
+========================== ============= ==========================================
+variant                    deck          result
+========================== ============= ==========================================
+as in CI (gear, KLU)       tt, test      stops at 23.2506 us
+trapezoidal rule           tt, test      finishes, count 198, 1.98041 MHz, 18.41 mV
+trapezoidal rule           ss_hot, test  stops at 15.3635 us at node en
+Sparse in place of KLU     tt, test      past 23.25 us, stopped by hand unfinished
+rshunt = 1e12              tt, test      finishes, count 198, 1.97807 MHz, 18.38 mV
+rshunt = 1e12              tt, en        finishes, count 197, 1.97806 MHz, 18.38 mV
+rshunt = 1e12              ss_hot, test  finishes, count 195, 1.95288 MHz, 22.67 mV
+rshunt = 1e12              ss_cold, test finishes, count 195, 1.95036 MHz, 19.30 mV
+rshunt = 1e12              ff_cold, test finishes, count 200, 1.99721 MHz, 17.39 mV
+========================== ============= ==========================================
+
+The option rshunt puts 1 TOhm from every node to ground, 1 pA at 1 V,
+which is far below the junction leakage of any node it touches. It gives
+the floating nodes of the off transconductors a path to ground, so the
+matrix stays regular at the small steps that a slicer decision takes, and
+no run with it logged a singular matrix. The trapezoidal rule finished at
+tt but stopped at ss_hot, so it was not taken. The counts with the shunt
+equal those of the runs that finished without it (195 at ss_cold and 200
+at ff_cold in the CI run of a45d9f8, 198 at tt in that of 49b0d35), and
+its tt frequency is 0.12% below that of the trapezoidal run. The testmode
+bench now sets rshunt = 1e12 with reltol = 1e-3 and KLU. The runs took 48
+to 55 minutes each with eight simulations sharing the machine.

@@ -108,8 +108,10 @@ The table below holds one row for each finding.
        second pin rises at 14 us and the run lasts 72 us after it, 1.8 us
        past done.
      - tests/reset/run.sh (no clock edges, test dropped with the clock
-       stopped); tests/counter/run.sh; tests/test_testmode.py (run length
-       against the counter's cycle counts).
+       stopped); tests/counter/run.sh; benches/counter.py (the counter on
+       the model's oscillation, with en dropped during the count and the
+       clock stopped); tests/test_testmode.py (run length against the
+       counter's cycle counts).
    * - DR-12
      - The Q budget is spent twice.
      - low
@@ -203,7 +205,8 @@ The table below holds one row for each finding.
      - The test-mode bench never finishes.
      - high
      - The run was measured and cut (d_cosim delay, clock edges, trtol
-       restored, KLU); see the design notes.
+       restored, KLU), and its stops at the slicer's decision ended with a
+       1 TOhm shunt on every node (design notes 1.33).
      - benches/testmode.py at every corner.
    * - LR-07
      - A dead bias passes the start-up row.
