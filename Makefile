@@ -57,6 +57,7 @@ results:
 curves:
 	python3 design/plot_response.py doc/response_corners.png \
 	    $(foreach corner,tt ss_hot ss_cold ff_cold,build/signoff/denflf/spec/ac/$(corner)/ac_trimmed.txt)
+	python3 design/plot_testmode.py doc/testmode_tt.png build/signoff/denflf/spec/testmode/tt/osc_en_first.txt
 
 crossings: cosim
 	python3 design/crossings.py
