@@ -52,8 +52,9 @@ xb3 v3p v3n l3p l3n vss vss vss vdd vss vbp vbpc vbn vbnc vref vcm biquad
 * Each k is the synthesis ratio over the Gm ratio that the family bench
 * reads at tt and code 16, because a scaled ota_gm gives 2 to 5% less than
 * k times the integrator's Gm
-* g_in = K1 K0 gd, off in test mode
-xgin v1p v1n inp inn normal vdd vss vbp vbpc vbn vbnc vcm ota_gm k=0.09500
+* g_in = 0.7 K1 K0 gd, off in test mode: the resonators swing at 0.7 of the
+* output, because at full swing the integrators compress by 8% at ff_cold
+xgin v1p v1n inp inn normal vdd vss vbp vbpc vbn vbnc vcm ota_gm k=0.06650
 * g_f2 = K1 F2 gd and g_f3 = K1 F3 gd, inverted, off in test mode
 xgf2 v1p v1n v2n v2p normal vdd vss vbp vbpc vbn vbnc vcm ota_gm k=0.10298
 xgf3 v1p v1n v3n v3p normal vdd vss vbp vbpc vbn vbnc vcm ota_gm k=0.03603
@@ -64,11 +65,12 @@ xgc3 v3p v3n v2p v2n vdd vdd vss vbp vbpc vbn vbnc vcm ota_gm k=0.13258
 * ------------------------------------------------------------------------------
 * Summation into the output load
 * ------------------------------------------------------------------------------
-* g_si = B'i g_0 with g_0 = 150 uA/V (k = 0.3984); B'2 is negative, so
-* g_s2 reads V2 crossed
-xgs1 outp outn v1p v1n vdd vdd vss vbp vbpc vbn vbnc vcm ota_gm k=0.07056
-xgs2 outp outn v2n v2p vdd vdd vss vbp vbpc vbn vbnc vcm ota_gm k=0.06481
-xgs3 outp outn v3p v3n vdd vdd vss vbp vbpc vbn vbnc vcm ota_gm k=0.46894
+* g_si = B'i g_0 / 0.7 with g_0 = 150 uA/V (k = 0.3984), which restores the
+* output from the resonators' reduced swing; B'2 is negative, so g_s2 reads
+* V2 crossed
+xgs1 outp outn v1p v1n vdd vdd vss vbp vbpc vbn vbnc vcm ota_gm k=0.10080
+xgs2 outp outn v2n v2p vdd vdd vss vbp vbpc vbn vbnc vcm ota_gm k=0.09259
+xgs3 outp outn v3p v3n vdd vdd vss vbp vbpc vbn vbnc vcm ota_gm k=0.66991
 xg0 outp outn outn outp vdd vdd vss vbp vbpc vbn vbnc vcm ota_gm k=0.41729
 
 * ------------------------------------------------------------------------------

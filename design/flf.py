@@ -29,6 +29,7 @@ STOP_DB       = 35.0        # prototype stopband, free parameter
 F_STOP        = 0.6e6       # Hz
 GM_INTEGRATOR = 376.52      # uA/V, 30 pF integrators at F0
 GM_LOAD       = 150.0       # uA/V, g_0
+NODE_LEVEL    = 0.7         # resonator swing over the output's
 TOLERANCE     = 0.01
 
 # Summary of Results of the worked example
@@ -170,18 +171,22 @@ def transconductances(design):
     """Name and Gm in uA/V of every OTA at the nominal code."""
     gd = GM_INTEGRATOR / design.Q0
     K1, K2, K3 = design.K
+
+    # The input and summing Gm set the resonators' swing against the
+    # output's. The integrators compress at full swing where the servo sets
+    # the least current (ff_cold), so the resonators run at NODE_LEVEL.
     return [
         ("integrator",    GM_INTEGRATOR),
         ("damping gd",    gd),
         ("test damping",  2 * gd),
-        ("input g_in",    K1 * design.K0p * gd),
+        ("input g_in",    K1 * design.K0p * gd * NODE_LEVEL),
         ("feedback g_f2", K1 * design.F2p * gd),
         ("feedback g_f3", K1 * design.F3p * gd),
         ("coupling g_c2", K2 * gd),
         ("coupling g_c3", K3 * gd),
-        ("summing g_s1",  design.Bp[0] * GM_LOAD),
-        ("summing g_s2",  design.Bp[1] * GM_LOAD),
-        ("summing g_s3",  design.Bp[2] * GM_LOAD),
+        ("summing g_s1",  design.Bp[0] * GM_LOAD / NODE_LEVEL),
+        ("summing g_s2",  design.Bp[1] * GM_LOAD / NODE_LEVEL),
+        ("summing g_s3",  design.Bp[2] * GM_LOAD / NODE_LEVEL),
         ("load g_0",      GM_LOAD),
     ]
 

@@ -56,12 +56,19 @@ def test_transconductances(design):
     gm = dict(flf.transconductances(design))
     assert gm["damping gd"] == pytest.approx(23.97, abs=0.02)
     assert gm["test damping"] == pytest.approx(2 * gm["damping gd"])
-    assert gm["input g_in"] == pytest.approx(34, abs=0.5)
+    assert gm["input g_in"] == pytest.approx(0.7 * 34, abs=0.4)
     assert gm["feedback g_f2"] == pytest.approx(37, abs=0.5)
     assert gm["feedback g_f3"] == pytest.approx(13, abs=0.5)
     assert gm["coupling g_c2"] == pytest.approx(52, abs=0.5)
     assert gm["coupling g_c3"] == pytest.approx(48, abs=0.5)
     assert gm["summing g_s2"] < 0 < gm["summing g_s1"] < gm["summing g_s3"]
+    assert gm["summing g_s3"] == pytest.approx(design.Bp[2] * 150 / 0.7, rel=1e-9)
+
+
+def test_node_level_leaves_the_gain(design):
+    gm = dict(flf.transconductances(design))
+    unscaled = gm["damping gd"] * design.K[0] * design.K0p * design.Bp[2] * 150
+    assert gm["input g_in"] * gm["summing g_s3"] == pytest.approx(unscaled, rel=1e-9)
 
 
 def test_narrow_stopband_misses(capsys):
