@@ -68,10 +68,14 @@ xgc3 v3p v3n v2p v2n vdd vdd vss vbp vbpc vbn vbnc vcm ota_gm k=0.13258
 * g_si = B'i g_0 / 0.7 with g_0 = 150 uA/V (k = 0.3984), which restores the
 * output from the resonators' reduced swing; B'2 is negative, so g_s2 reads
 * V2 crossed
-xgs1 outp outn v1p v1n vdd vdd vss vbp vbpc vbn vbnc vcm ota_gm k=0.10080
-xgs2 outp outn v2n v2p vdd vdd vss vbp vbpc vbn vbnc vcm ota_gm k=0.09259
-xgs3 outp outn v3p v3n vdd vdd vss vbp vbpc vbn vbnc vcm ota_gm k=0.66991
-xg0 outp outn outn outp vdd vdd vss vbp vbpc vbn vbnc vcm ota_gm k=0.41729
+* The output group runs at x = 1, because at x = 0.5 g_0 expands at the
+* full output swing while g_s3 compresses at 0.7 of it, and their HD3 no
+* longer cancels. The gain is g_si / g_0, so one x for the whole group keeps
+* it exact at every code
+xgs1 outp outn v1p v1n vdd vdd vss vbp vbpc vbn vbnc vcm ota_gm k=0.10080 x=1
+xgs2 outp outn v2n v2p vdd vdd vss vbp vbpc vbn vbnc vcm ota_gm k=0.09259 x=1
+xgs3 outp outn v3p v3n vdd vdd vss vbp vbpc vbn vbnc vcm ota_gm k=0.66991 x=1
+xg0 outp outn outn outp vdd vdd vss vbp vbpc vbn vbnc vcm ota_gm k=0.41729 x=1
 
 * ------------------------------------------------------------------------------
 * Slicer and dummies

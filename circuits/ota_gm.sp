@@ -11,9 +11,12 @@
 * the bias diode is exact. The design ratio k is met by the degeneration,
 * which takes the rounding of nt at x = 0.5: kr is chosen so that
 * kt (1 + x) / (1 + x kt / kr) = k.
+* x sets a stronger degeneration for one group of OTAs: the current and
+* width grow by (1 + x) / 1.5 and kr keeps Gm at k. Ratios hold within a
+* group of one x only, because x moves with the code.
 
-.subckt ota_gm outp outn inp inn on vdd vss vbp vbpc vbn vbnc vcm k=1
-.param nt = {max(1, floor(60*k + 0.5))}
+.subckt ota_gm outp outn inp inn on vdd vss vbp vbpc vbn vbnc vcm k=1 x=0.5
+.param nt = {max(1, floor(40*k*(1 + x) + 0.5))}
 .param kt = {nt/60}
 .param kr = {0.5*kt/(kt*1.5/k - 1)}
 xcore outp outn inp inn sp sn cmc cmc on vdd vss vbp vbpc vbn vbnc vcm ota_fc nt={nt}
