@@ -33,18 +33,27 @@ MEMBERS = [
 
 def netlist_ratios():
     """k of every member as placed in denflf.sp, and kd of biquad.sp."""
+    return {name: k for name, (k, _) in netlist_members().items()}
+
+
+def netlist_members():
+    """k and degeneration x (None where ota_gm's own) of every member, kd of biquad.sp."""
     found = {}
     top = (bench.ROOT / "circuits" / "denflf.sp").read_text()
     for name, _, _ in MEMBERS[1:]:
-        match = re.search(rf"(?m)^{name} .* ota_gm k=([0-9.]+)\s*$", top)
+        match = re.search(rf"(?m)^{name} .* ota_gm k=([0-9.]+)(?: x=([0-9.]+))?\s*$", top)
         if match is None:
             raise bench.BenchError(f"no ota_gm instance {name} with a numeric k in circuits/denflf.sp")
-        found[name] = float(match[1])
+        found[name] = (float(match[1]), None if match[2] is None else float(match[2]))
     match = re.search(r"(?m)^\.subckt biquad .*\bkd=([0-9.]+)", (bench.ROOT / "circuits" / "biquad.sp").read_text())
     if match is None:
         raise bench.BenchError("no kd on the biquad subcircuit line in circuits/biquad.sp")
-    found["xd"] = float(match[1])
+    found["xd"] = (float(match[1]), None)
     return found
+
+
+def ota_gm_options(k, x):
+    return f"k={k}" if x is None else f"k={k} x={x}"
 
 
 def design_ratios(placed):
@@ -58,7 +67,7 @@ def design_ratios(placed):
 # its short-circuit current; tied to vcm itself they would load the VCM
 # replica with the OTAs' common-mode currents. The reference is the
 # integrator, whose Gm every ratio is designed against.
-def fixture(code, placed):
+def fixture(code, placed, degeneration=None):
     lines = bench.bias_lines(code, ('ota_int', 'bias', 'servo'))
     lines += [
         "vip inp vcm dc 0 ac 0.5",
@@ -70,7 +79,8 @@ def fixture(code, placed):
     ]
     for name, _, _ in MEMBERS:
         lines += [
-            f"{name} o{name}p o{name}n inp inn vdd vdd 0 vbp vbpc vbn vbnc vcm ota_gm k={placed[name]}",
+            f"{name} o{name}p o{name}n inp inn vdd vdd 0 vbp vbpc vbn vbnc vcm ota_gm "
+            + ota_gm_options(placed[name], (degeneration or {}).get(name)),
             f"v{name}p o{name}p vcmx 0",
             f"v{name}n o{name}n vcmx 0",
         ]
@@ -86,8 +96,10 @@ def figures(context, code, name="family"):
         "ac dec 20 1e4 4e6",
         f"wrdata {data} " + " ".join(currents),
     ])
-    placed = netlist_ratios()
-    bench.run(context, name, context.header, fixture(code, placed), control)
+    members = netlist_members()
+    placed = {member: k for member, (k, _) in members.items()}
+    degeneration = {member: x for member, (_, x) in members.items()}
+    bench.run(context, name, context.header, fixture(code, placed, degeneration), control)
     freq, vectors = measure.read_ac(data, vectors=len(currents))
     reference, members = vectors[0], vectors[1:]
 

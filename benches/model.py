@@ -19,7 +19,7 @@ import run_model  # noqa: E402
 F0 = bench.F_CENTRE
 REFERENCE_CODE = 16
 
-OTA_GM = re.compile(r"(?m)^(x\w+) (\S+) (\S+) (\S+) (\S+) \S+ .*\bota_gm k=([0-9.]+)\s*$")
+OTA_GM = re.compile(r"(?m)^(x\w+) (\S+) (\S+) (\S+) (\S+) \S+ .*\bota_gm k=([0-9.]+)(?: x=([0-9.]+))?\s*$")
 SLICER = re.compile(r"(?m)^(x\w+) (\S+) (\S+) \S+ \S+ \S+ \S+ \S+ slicer\s*$")
 TEST_DAMPING = re.compile(r"(?m)^\.subckt biquad .*\bkt=([0-9.]+)")
 BP_PAIR = re.compile(r"v([123])[pn]")
@@ -54,17 +54,18 @@ def pair_index(nodes):
 def bp_members():
     """Every pin group of the top level that lands on a BP pair.
 
-    Returns (instance, kind, biquad, nodes, k), kind being "output", "input"
-    or "slicer". The damping and test damping inside each biquad are not in
+    Returns (instance, kind, biquad, nodes, options), kind being "output",
+    "input" or "slicer", and options the OTA's k and x as placed. The damping and test damping inside each biquad are not in
     the top level and are added by bp_loads.
     """
     top = (bench.ROOT / "circuits" / "denflf.sp").read_text()
     found = []
-    for name, outp, outn, inp, inn, k in OTA_GM.findall(top):
+    for name, outp, outn, inp, inn, k, x in OTA_GM.findall(top):
+        options = family.ota_gm_options(float(k), float(x) if x else None)
         for kind, nodes in (("output", (outp, outn)), ("input", (inp, inn))):
             index = pair_index(nodes)
             if index is not None:
-                found.append((name, kind, index, nodes, float(k)))
+                found.append((name, kind, index, nodes, options))
     for name, inp, inn in SLICER.findall(top):
         index = pair_index((inp, inn))
         if index is not None:
@@ -103,13 +104,13 @@ def bp_loads(context, code):
             f"xd{index}i vcmx vcmx {n_node} {p_node} {bias} ota_gm k={placed['xd']}",
             f"xt{index} {p_node} {n_node} {p_node} {n_node} 0 vdd 0 vbp vbpc vbn vbnc vcm ota_osc k={kt}",
         ]
-    for name, kind, index, nodes, k in bp_members():
+    for name, kind, index, nodes, options in bp_members():
         pins = " ".join(f"b{index}{node[-1]}" for node in nodes)
         if kind == "output":
-            lines.append(f"{name}o {pins} vcmx vcmx {bias} ota_gm k={k}")
+            lines.append(f"{name}o {pins} vcmx vcmx {bias} ota_gm {options}")
             outputs[index].append(name)
         elif kind == "input":
-            lines.append(f"{name}i vcmx vcmx {pins} {bias} ota_gm k={k}")
+            lines.append(f"{name}i vcmx vcmx {pins} {bias} ota_gm {options}")
         else:
             lines.append(f"{name} {pins} 0 0 {name}_out vdd 0 slicer")
 

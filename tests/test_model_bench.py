@@ -98,6 +98,12 @@ def test_bp_members_of_the_top_level():
     assert not any(name in ("xg0", "xgs1") and kind == "output" for name, kind, _ in found)
 
 
+def test_bp_members_carry_the_degeneration():
+    options = {(name, kind): text for name, kind, _, _, text in model.bp_members()}
+    assert options[("xgs3", "input")].endswith(" x=1.0")
+    assert options[("xgc2", "input")].startswith("k=") and "x=" not in options[("xgc2", "input")]
+
+
 # ------------------------------------------------------------------------------
 # Parameter set
 # ------------------------------------------------------------------------------
