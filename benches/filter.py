@@ -16,8 +16,9 @@ ROOT = Path(__file__).resolve().parent.parent
 F_CENTRE = 1.9975e6
 TRIM_BITS = 5
 
-# design transconductances of the first resonator's inputs, in units of gd
-K_IN, K_F2, K_F3 = 1.4213, 1.5407, 0.5353
+# design transconductances of the first resonator's inputs, in units of gd;
+# g_in carries the resonators' level of 0.7 (NODE_LEVEL of the synthesis)
+K_IN, K_F2, K_F3 = 0.9949, 1.5407, 0.5353
 
 
 class BenchError(RuntimeError):
