@@ -752,3 +752,139 @@ planted fault tests/faults/booster_tail.patch, applied by hand to a copy of
 the same commit) the integrator's phase error went from -5.31 to -7.76 mrad
 at tt, the model biquads' Q0 rose to 17.09 to 17.28 and model_q0_max failed,
 while model_fc stayed met at +0.13%.
+
+1.32 Tone gain at ff_cold
+-------------------------
+
+The tone gain of the 200 mVpp differential 2.0 MHz tone was -2.33 dB at
+ff_cold, under the -2 dB of the tone_gain row, while the small-signal gain
+at 2.0 MHz there is +0.10 dB. The thd bench now prints the amplitude and
+THD of every resonator node beside the output, and takes DENFLF_CODE in
+place of its trim search. Its figures on the circuits of commit 38a32b3 are
+compared with an AC run of the same deck at 2.0 MHz in the table below
+(signoff sim of the thd bench at the forced trimmed code, and that deck with
+an AC source, schematic). Amplitudes are peak differential for the 100 mV
+peak input.
+
+=======  ====  ========================  ========================  ========================  ========================
+corner   code  V1 tone / AC (mV)         V2 tone / AC (mV)         V3 tone / AC (mV)         output tone / AC (mV)
+=======  ====  ========================  ========================  ========================  ========================
+tt       16    30.4 / 22.6               57.6 / 48.1               84.0 / 93.3               86.3 / 97.6
+ff_cold  3     41.3 / 21.9               65.8 / 48.0               76.7 / 96.2               76.4 / 101.2
+=======  ====  ========================  ========================  ========================  ========================
+
+The loss is made inside the resonators. V3 is already 2.0 dB under its
+small-signal amplitude at ff_cold, of the 2.4 dB at the output, and V1
+nearly doubles, because the feedback from V2 and V3 no longer cancels the
+input. This is the pattern of biquads detuned downwards. The integrators
+of biquads 2 and 3, which swing 64 to 77 mV in the tone, compress, and
+their f0 falls with their Gm. At ff_cold the servo sets the least bias
+current for the Gm (ff at -40 C, and code 3 for the bcs passives, where x
+is lowest), so the integrator's Gm at 100 mV is only 0.916 of its small-signal value
+(integrator bench below). The integrators' output branches are not the
+limit, because they carry twice the peak signal current there (section
+4.2 of the architecture). The output group (g_s1 to g_s3 and g_0) distorts
+as well. The resonator nodes show -47 to -51 dB of HD3 at ff_cold and the
+output -39.5 dB, which depends on how far the expansion of g_0 at the
+output cancels the compression of g_s3 at V3.
+
+Two changes were tried, both on the top level only. The first lowers the
+resonators' swing to a fraction of the output's, with g_in scaled by that
+fraction and the summing OTAs by its inverse, so the response is
+unchanged (NODE_LEVEL in the synthesis script). The second runs the
+output group (g_s1 to g_s3 and g_0) at a degeneration of x = 1 in place
+of 0.5, through a new parameter x of ota_gm that scales the current and
+width by (1 + x)/1.5 while kr keeps Gm at k. The output gain is
+g_si / g_0 within that group, so it stays exact at every code even though
+the group's Gm moves against the integrators' with the code. The figures
+at ff_cold are given in the table below (signoff sim of the thd bench,
+schematic, DENFLF_CODE=3 unless the trim is named).
+
+==========================================  ====================  ==========  ========  ============  ============
+change                                      run                   gain (dB)   THD (dB)  V3 (mV)       output (mV)
+==========================================  ====================  ==========  ========  ============  ============
+none                                        code 3                -2.33       -39.5     76.7          76.4
+resonators at 0.8 of the output             code 3                -1.35       -37.4     64.5          85.6
+resonators at 0.7 of the output             code 3                -1.09       -36.2     57.1          88.2
+resonators at 0.7 of the output             trim (code 3)         -1.09       -36.2     57.1          88.2
+resonators at 0.55 of the output            code 3                -0.65       -34.4     46.3          92.8
+0.7, output group at x = 1                  code 3                -1.26       -42.4     57.0          86.5
+0.7, output group at x = 1                  trim (code 3)         -1.26       -42.4     57.0          86.5
+==========================================  ====================  ==========  ========  ============  ============
+
+A lower swing alone meets the row but costs THD, because g_0 then sees a
+larger output than g_s3 sees of V3 and their third harmonics no longer
+cancel. With the output group at x = 1 both the gain and the THD improve
+on the design before the change. The level of 0.7 is kept, because it leaves the row
+0.7 dB of margin at ff_cold.
+
+The design of commit 575d697 (whose circuits the later commits keep) was
+then run at the four corners with the trim search (signoff sim, schematic).
+The thd bench's figures before (clean-clone CI run of a45d9f8) and after
+the change are given in the table below.
+
+=======  ====  ==================  ==================
+corner   code  tone gain (dB)      THD (dB)
+               before / after      before / after
+=======  ====  ==================  ==================
+tt       16    -1.28 / -0.93       -47.8 / -51.2
+ss_hot   28    -1.47 / -1.48       -57.6 / -59.0
+ss_cold  28    -1.54 / -1.43       -46.2 / -48.5
+ff_cold  3     -2.33 / -1.26       -39.5 / -42.4
+=======  ====  ==================  ==================
+
+The ac bench's figures are given in the table below, before from the same
+CI run. The ac runs left out their mismatch samples, so ripple_mismatch
+was not run.
+
+=======  ====  =============  ===============  ==================  ===============
+corner   code  ripple (dB)    atten. at 0.6    passband peak       fc error (%)
+               before/after   MHz (dB)         gain (dB)           before / after
+                              before / after   before / after
+=======  ====  =============  ===============  ==================  ===============
+tt       16    0.48 / 0.36    46.09 / 45.95    -0.09 / -0.28       -0.58 / -0.60
+ff_cold  3     0.45 / 0.31    46.35 / 46.17    +0.30 / +0.12       +0.56 / +0.53
+=======  ====  =============  ===============  ==================  ===============
+
+The passband peak fell by about 0.2 dB at both corners, part of it
+because the ripple is smaller. The k of g_in and of the summing OTAs were
+scaled from the values that the family bench had set at tt, but the
+scaled OTA's shortfall against k moves with its size. The family bench at
+tt and code 16 on the same commit gives Gm ratios against the synthesis of
+0.9953 for g_in, 1.0102, 1.0069 and 1.0034 for g_s1 to g_s3 and 1.0032
+for g_0, where all were within 0.02% before, so the summing family is
+1.02% off at tt. Dividing each k by its ratio re-centres them. That was
+not run. The ac runs still
+used the former ratio of g_in in their fit of biquad 1. From the same runs'
+data with the ratio at 0.7, the three f0 lie within 0.07% at tt and 0.09%
+at ff_cold, and Q0 of biquads 2 and 3 is 15.87 to 15.92.
+
+The integrator bench, whose circuit the change leaves alone, gave the
+figures in the table below at its own trimmed code (signoff sim, schematic,
+same commit).
+
+=======  ====  =============  ===============  ==============  =============
+corner   code  DC gain (dB)   phase error      Gm at 100 mV    HD3 at 80 mV
+                              (mrad)           (ratio)         (%)
+=======  ====  =============  ===============  ==============  =============
+tt       16    63.26          -5.31            0.971           0.63
+ss_hot   28    54.37          -4.45            0.990           0.22
+ss_cold  28    62.73          -4.50            0.970           0.64
+ff_cold  2     69.01          -5.66            0.916           1.90
+=======  ====  =============  ===============  ==============  =============
+
+ss_hot still misses the integrator_gain row, as before the change.
+
+The power bench gave 6.52 mW at tt against 6.23 mW before, under the
+7 mW row.
+
+The change departs from the signal plan of section 4.2 of the
+architecture, in which every resonator output has the same maximum as the
+output. With the resonators at 0.7, the noise of the resonators at the
+output rises by up to 3.1 dB against the tone, so the dynamic range of
+section 6 of the datasheet must be measured again. The model netlist still
+carries the former k of g_in and of the summing OTAs and the output group's
+limit at x = 0.5, so the model test that compares its ratios with the
+circuit fails until the model follows. The biquad's devices are
+unchanged (its flattened netlist is the same as before), so its layout
+needs no change.
