@@ -880,9 +880,12 @@ The power bench gave 6.52 mW at tt against 6.23 mW before, under the
 
 The change departs from the signal plan of section 4.2 of the
 architecture, in which every resonator output has the same maximum as the
-output. With the resonators at 0.7, the noise of the resonators at the
-output rises by up to 3.1 dB against the tone, so the dynamic range of
-section 6 of the datasheet must be measured again. The model netlist still
+output, and it costs noise. The noise bench at tt on the same commit
+(signoff sim, schematic, .noise estimate) gives 707.8 nV/rtHz at fc and
+316.8 uV rms in the channel against 504.9 nV/rtHz and 226.0 uV rms before
+(make noise at c3a7ca8), so the small-signal dynamic range falls from
+49.7 to 46.6 dB. Section 6 of the datasheet still holds the former
+figures. The model netlist still
 carries the former k of g_in and of the summing OTAs and the output group's
 limit at x = 0.5, so the model test that compares its ratios with the
 circuit fails until the model follows. The biquad's devices are
