@@ -82,21 +82,21 @@ xb3 v3p v3n l3p l3n 0 0 0 model_biquad gu={gu} gain={gain} vlim={vlim} tint={tin
 
 * input, feedback and coupling
 * g_in, g_f2, g_f3 and g_c2 are off in test mode. Their inputs are gated to
-* zero, which leaves gm / gain at their outputs (28 MOhm for g_in).
+* zero, which leaves gm / gain at their outputs (40 MOhm for g_in).
 bgin gin 0 v = v(run) * v(inp, inn)
 bgf2 gf2 0 v = v(run) * v(v2n, v2p)
 bgf3 gf3 0 v = v(run) * v(v3n, v3p)
 bgc2 gc2 0 v = v(run) * v(v1p, v1n)
-ngin v1p v1n gin 0   gm_ota gm={0.09500*mgin*ri*gu} gout={0.09500*ri*gu/gain} ilim={0.09500*mgin*ri*gu*vlim} tau={ti}
+ngin v1p v1n gin 0   gm_ota gm={0.06650*mgin*ri*gu} gout={0.06650*ri*gu/gain} ilim={0.06650*mgin*ri*gu*vlim} tau={ti}
 ngf2 v1p v1n gf2 0   gm_ota gm={0.10298*mgf2*rf*gu} gout={0.10298*rf*gu/gain} ilim={0.10298*mgf2*rf*gu*vlim} tau={tf}
 ngf3 v1p v1n gf3 0   gm_ota gm={0.03603*mgf3*rf*gu} gout={0.03603*rf*gu/gain} ilim={0.03603*mgf3*rf*gu*vlim} tau={tf}
 ngc2 v2p v2n gc2 0   gm_ota gm={0.14533*mgc2*ri*gu} gout={0.14533*ri*gu/gain} ilim={0.14533*mgc2*ri*gu*vlim} tau={ti}
 ngc3 v3p v3n v2p v2n gm_ota gm={0.13258*mgc3*ri*gu} gout={0.13258*ri*gu/gain} ilim={0.13258*mgc3*ri*gu*vlim} tau={ti}
 
 * summation into the output load
-ngs1 outp outn v1p v1n gm_ota gm={0.07056*mgs1*rs*gu} gout={0.07056*rs*gu/gain} ilim={0.07056*mgs1*rs*gu*vlim} tau={ts}
-ngs2 outp outn v2n v2p gm_ota gm={0.06481*mgs2*rs*gu} gout={0.06481*rs*gu/gain} ilim={0.06481*mgs2*rs*gu*vlim} tau={ts}
-ngs3 outp outn v3p v3n gm_ota gm={0.46894*mgs3*rs*gu} gout={0.46894*rs*gu/gain} ilim={0.46894*mgs3*rs*gu*vlim} tau={ts}
+ngs1 outp outn v1p v1n gm_ota gm={0.10080*mgs1*rs*gu} gout={0.10080*rs*gu/gain} ilim={0.10080*mgs1*rs*gu*vlim} tau={ts}
+ngs2 outp outn v2n v2p gm_ota gm={0.09259*mgs2*rs*gu} gout={0.09259*rs*gu/gain} ilim={0.09259*mgs2*rs*gu*vlim} tau={ts}
+ngs3 outp outn v3p v3n gm_ota gm={0.66991*mgs3*rs*gu} gout={0.66991*rs*gu/gain} ilim={0.66991*mgs3*rs*gu*vlim} tau={ts}
 ng0  outp outn outn outp gm_ota gm={0.41729*mg0*rs*gu} gout={0.41729*rs*gu/gain} ilim={0.41729*mg0*rs*gu*vlim} tau={ts}
 
 * output wiring as estimated in denflf.sp

@@ -88,8 +88,8 @@ def test_mismatch_sigmas_known_answer():
 def test_small_ratios_from_the_model_netlist():
     ratios = records.small_ratios()
     assert set(ratios) == {"gin", "gf2", "gf3", "gc2", "gc3", "gs1", "gs2", "gs3", "g0"}
-    assert ratios["gin"] == pytest.approx(0.095)
-    assert ratios["gs3"] == pytest.approx(0.46894)
+    assert ratios["gin"] == pytest.approx(0.0665)
+    assert ratios["gs3"] == pytest.approx(0.66991)
 
 
 def test_mismatch_factors_default_to_the_plain_model(tmp_path):
