@@ -28,6 +28,7 @@ import run_model  # noqa: E402
 import testmode  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
+import plotting  # noqa: E402
 import results  # noqa: E402
 
 CORNERS    = ["tt", "ss_hot", "ss_cold", "ff_cold"]
@@ -621,16 +622,8 @@ def write_section(name, record, document=DOCUMENT):
 # Plots
 # ------------------------------------------------------------------------------
 
-def pyplot():
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    return plt
-
-
 def plot_thd(found, png):
-    plt = pyplot()
-    from matplotlib.ticker import FixedLocator, FormatStrFormatter, NullFormatter
+    plt = plotting.pyplot()
     figure, (distortion, gain) = plt.subplots(1, 2, figsize=(8, 3.4), dpi=100)
     for corner, item in found["corners"].items():
         levels = [point["level_mvpp"] for point in item["points"]]
@@ -646,9 +639,7 @@ def plot_thd(found, png):
         axes.axvline(REFERENCE_MVPP, color="grey", linestyle=":")
         axes.set_xlabel("input (mVpp differential)")
         axes.grid(True, which="both", alpha=0.3)
-        axes.xaxis.set_major_locator(FixedLocator([25, 50, 100, 200, 500, 1000]))
-        axes.xaxis.set_major_formatter(FormatStrFormatter("%g"))
-        axes.xaxis.set_minor_formatter(NullFormatter())
+        plotting.plain_log_ticks(axes.xaxis, [25, 50, 100, 200, 500, 1000])
     distortion.set_ylabel("THD (dB)")
     gain.set_ylabel("2.0 MHz tone gain (dB)")
     distortion.legend(fontsize=7, loc="upper left")
@@ -658,16 +649,13 @@ def plot_thd(found, png):
 
 
 def plot_fullband(found, png):
-    plt = pyplot()
-    from matplotlib.ticker import FixedLocator, FormatStrFormatter, NullFormatter
+    plt = plotting.pyplot()
     figure, axes = plt.subplots(figsize=(5.5, 3.4), dpi=100)
     for corner, item in found["corners"].items():
         freq, (out, _, _, _, pins) = measure.read_ac(item["data"], vectors=5)
         axes.semilogx(freq / 1e6, measure._db(out / pins), linewidth=1,
                       label=f"{corner} (fc {item['fc_mhz']:.3f} MHz)")
-    axes.xaxis.set_major_locator(FixedLocator([0.1, 0.2, 0.5, 1, 2, 5, 10, 20]))
-    axes.xaxis.set_major_formatter(FormatStrFormatter("%g"))
-    axes.xaxis.set_minor_formatter(NullFormatter())
+    plotting.plain_log_ticks(axes.xaxis, [0.1, 0.2, 0.5, 1, 2, 5, 10, 20])
     axes.axvline(0.6, color="grey", linestyle=":")
     axes.set_ylim(-100, 5)
     axes.set_xlabel("frequency (MHz)")
@@ -680,7 +668,7 @@ def plot_fullband(found, png):
 
 
 def plot_testmode(found, png):
-    plt = pyplot()
+    plt = plotting.pyplot()
     time, (bp1, count_v, _, _) = measure.read_tran(found["data"], vectors=4)
     figure, (wave, count) = plt.subplots(2, 1, figsize=(6, 4.2), dpi=100, sharex=True)
     wave.plot(1e6 * time, 1e3 * bp1, linewidth=0.4)

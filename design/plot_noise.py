@@ -8,6 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import measure  # noqa: E402
+import plotting  # noqa: E402
 
 TICKS_MHZ = [0.3, 0.5, 1, 2, 3, 5]
 
@@ -21,10 +22,7 @@ def main():
     parser.add_argument("--title", default="denflf output noise, trimmed, schematic (.noise estimate)")
     args = parser.parse_args()
 
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    from matplotlib.ticker import FixedLocator, FormatStrFormatter, NullFormatter
+    plt = plotting.pyplot()
 
     curves = []
     try:
@@ -41,9 +39,7 @@ def main():
         axes.axvspan((fc - 0.1e6) / 1e6, (fc + 0.1e6) / 1e6, color="grey", alpha=0.15)
 
     # plain MHz labels on the log axis
-    axes.xaxis.set_major_locator(FixedLocator(TICKS_MHZ))
-    axes.xaxis.set_major_formatter(FormatStrFormatter("%g"))
-    axes.xaxis.set_minor_formatter(NullFormatter())
+    plotting.plain_log_ticks(axes.xaxis, TICKS_MHZ)
     axes.set_xlim(0.3, 6)
     axes.set_ylim(bottom=0)
     axes.set_xlabel("frequency (MHz)")

@@ -8,6 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import measure  # noqa: E402
+import plotting  # noqa: E402
 
 TICKS_MHZ = [0.3, 0.5, 1, 2, 3, 5]
 
@@ -20,10 +21,7 @@ def main():
     parser.add_argument("--title", default="denflf, trimmed, schematic")
     args = parser.parse_args()
 
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    from matplotlib.ticker import FixedLocator, FormatStrFormatter, NullFormatter
+    plt = plotting.pyplot()
 
     curves = []
     try:
@@ -43,9 +41,7 @@ def main():
         band.plot(freq[inside] / 1e6, db[inside], linewidth=1)
 
     # plain MHz labels on the log axis
-    whole.xaxis.set_major_locator(FixedLocator(TICKS_MHZ))
-    whole.xaxis.set_major_formatter(FormatStrFormatter("%g"))
-    whole.xaxis.set_minor_formatter(NullFormatter())
+    plotting.plain_log_ticks(whole.xaxis, TICKS_MHZ)
     whole.set_ylim(-80, 5)
     whole.set_xlabel("frequency (MHz)")
     whole.set_ylabel("gain (dB)")

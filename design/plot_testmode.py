@@ -8,6 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import measure  # noqa: E402
+import plotting  # noqa: E402
 
 
 def main():
@@ -17,9 +18,7 @@ def main():
     parser.add_argument("--title", default="denflf test mode, schematic")
     args = parser.parse_args()
 
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    plt = plotting.pyplot()
 
     try:
         time, (v1, _, _, count, done, osc_en) = measure.read_tran(args.data, vectors=6)
