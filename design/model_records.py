@@ -67,12 +67,12 @@ STOP_DROP_DB   = 1.5
 REFERENCE_MVPP = 200
 
 # THD and tone gain of the thd bench at 200 mVpp (clean-clone CI run of
-# a45d9f8, schematic)
+# cda5893, schematic)
 TRANSISTOR_TONE = {
-    "tt":      (-47.84, -1.283),
-    "ss_hot":  (-57.57, -1.472),
-    "ss_cold": (-46.24, -1.538),
-    "ff_cold": (-39.48, -2.335),
+    "tt":      (-51.24, -0.930),
+    "ss_hot":  (-58.96, -1.360),
+    "ss_cold": (-48.03, -1.200),
+    "ff_cold": (-42.39, -1.256),
 }
 
 # test oscillation
@@ -518,7 +518,7 @@ def thd_text(found):
              "behind the 1 kOhm resistors to the output, as in the thd bench, and the 1 dB compression "
              "point is the input level where it falls 1 dB below its value at "
              f"{LEVELS_MVPP[0]} mVpp. The table below compares the model at {REFERENCE_MVPP} mVpp with the "
-             "thd bench on the schematic (clean-clone CI run of a45d9f8, codes 16, 28, 28 and 3).", ""]
+             "thd bench on the schematic (clean-clone CI run of cda5893, codes 16, 29, 29 and 3).", ""]
     rows = []
     for corner, item in corners.items():
         reference = item["reference"]

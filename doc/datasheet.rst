@@ -544,7 +544,7 @@ difference.
 
 .. noise: begin
 
-The table below is written by design/noise_table.py from `make noise` at commit c3a7ca8 (signoff sim of the noise bench, one corner at a time), on the schematic. Every figure is a .noise estimate.
+The table below is written by design/noise_table.py from `make noise` at commit cda5893 (signoff sim of the noise bench, one corner at a time), on the schematic. Every figure is a .noise estimate.
 
 .. list-table::
    :header-rows: 1
@@ -556,49 +556,49 @@ The table below is written by design/noise_table.py from `make noise` at commit 
      - ff_cold
    * - trim code
      - 16
-     - 28
-     - 28
+     - 29
+     - 29
      - 3
    * - centre frequency fc (MHz)
      - 1.986
-     - 1.959
-     - 1.957
-     - 2.009
+     - 1.987
+     - 1.988
+     - 2.008
    * - gain at 2.0 MHz from the source (dB)
-     - -0.208
-     - -1.032
-     - -0.6626
-     - 0.1035
+     - -0.3598
+     - -1.201
+     - -0.7002
+     - 0.006114
    * - output noise density at fc (nV/rtHz)
-     - 504.9
-     - 578
-     - 443.5
-     - 430.6
+     - 707.8
+     - 800.3
+     - 621.9
+     - 609.6
    * - output noise, fc +-0.1 MHz (uV rms)
-     - 226
-     - 257.5
-     - 198.2
-     - 192.7
+     - 316.8
+     - 356.5
+     - 277.8
+     - 272.9
    * - output noise, 0.3 to 6 MHz (uV rms)
-     - 322.8
-     - 366.8
-     - 283.2
-     - 277.6
+     - 447.7
+     - 506.3
+     - 395.9
+     - 387.6
    * - input-referred noise, fc +-0.1 MHz (uV rms)
-     - 232.8
-     - 292.9
-     - 214.6
-     - 191.1
+     - 331.7
+     - 415.2
+     - 303.7
+     - 273.9
    * - 200 mVpp 2.0 MHz tone at the output (mV rms)
-     - 69.04
-     - 62.79
-     - 65.52
-     - 71.56
+     - 67.84
+     - 61.58
+     - 65.23
+     - 70.76
    * - dynamic range, tone against channel noise (dB)
-     - 49.7
-     - 47.74
-     - 50.39
-     - 51.39
+     - 46.61
+     - 44.75
+     - 47.41
+     - 48.28
 
 .. noise: end
 

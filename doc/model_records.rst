@@ -20,7 +20,7 @@ the make target named in the section, and a failed run is written as such.
 
 .. montecarlo: begin
 
-Written by design/model_records.py from `make records-montecarlo` at commit 00a24c7 on the model, with parameters from the model bench at commit 9104757 (signoff sim at each corner, design notes 1.29). Every figure is the model's. ngspice took 1.8 s of CPU time.
+Written by design/model_records.py from `make records-montecarlo` at commit cda5893 on the model, with parameters from the model bench of make mbench at commit cda5893. Every figure is the model's. ngspice took 1.3 s of CPU time.
 
 Every sample is held at the tt code of the model bench (16) and is not retrimmed, because mismatch moves fc by far less than a trim step. The 100 samples are drawn with seed 1. The spreads are given in the table below.
 
@@ -40,7 +40,7 @@ Every sample is held at the tt code of the model bench (16) and is not retrimmed
      - 0.445
      - integrator's over the root of k = 0.076
    * - Gm of g_in
-     - 0.398
+     - 0.475
      - integrator's over the root of its k
    * - Gm of g_f2
      - 0.382
@@ -55,13 +55,13 @@ Every sample is held at the tt code of the model bench (16) and is not retrimmed
      - 0.337
      - integrator's over the root of its k
    * - Gm of g_s1
-     - 0.462
+     - 0.386
      - integrator's over the root of its k
    * - Gm of g_s2
-     - 0.482
+     - 0.403
      - integrator's over the root of its k
    * - Gm of g_s3
-     - 0.179
+     - 0.15
      - integrator's over the root of its k
    * - Gm of g_0
      - 0.19
@@ -80,39 +80,39 @@ The figures of the samples are given in the table below.
      - highest
      - limit
    * - ripple (dB)
-     - 0.5173
-     - 0.5297
-     - 0.209
-     - 0.2307
-     - 1.116
+     - 0.421
+     - 0.4581
+     - 0.186
+     - 0.2225
+     - 1.026
      - at most 1
    * - fc error (%)
-     - -0.4541
-     - -0.4584
+     - -0.474
+     - -0.4789
      - 0.0617
-     - -0.5976
-     - -0.343
+     - -0.6189
+     - -0.3615
      - -3 to 3
    * - fc (MHz)
      - 1.988
      - 1.988
      - 0.00123
-     - 1.986
-     - 1.991
+     - 1.985
+     - 1.99
      - 
    * - attenuation at 0.6 MHz (dB)
-     - 46.13
-     - 46.14
-     - 0.119
-     - 45.91
-     - 46.49
+     - 46.08
+     - 46.11
+     - 0.107
+     - 45.87
+     - 46.42
      - at least 30
    * - f0 spread of the biquads (%)
-     - 0.03173
-     - 0.1676
-     - 0.0936
-     - 0.009308
-     - 0.5327
+     - 0.08318
+     - 0.1898
+     - 0.104
+     - 0.009114
+     - 0.6356
      - 
 
 99 of 100 samples meet both the ripple and the fc limits (yield 99%). 99 meet the ripple limit and 100 the fc limit.
@@ -124,7 +124,7 @@ The figures of the samples are given in the table below.
 
 .. thd: begin
 
-Written by design/model_records.py from `make records-thd` at commit 00a24c7 on the model, with parameters from the model bench at commit 9104757 (signoff sim at each corner, design notes 1.29) and a tanh limit from the integrator bench (signoff sim at the model's code). Every figure is the model's. ngspice took 5.0 s of CPU time.
+Written by design/model_records.py from `make records-thd` at commit cda5893 on the model, with parameters from the model bench of make mbench at commit cda5893 and a tanh limit from the integrator bench (signoff sim at the model's code). Every figure is the model's. ngspice took 4.7 s of CPU time.
 
 The model's tanh limit at each corner is set so that its describing Gm at 100 mV is the integrator bench's gm_100mv_ratio at the model's code. The tone gain is taken from the source behind the 1 kOhm resistors to the output, as in the thd bench, and the 1 dB compression point is the input level where it falls 1 dB below its value at 25 mVpp. The table below compares the model at 200 mVpp with the thd bench on the schematic (clean-clone CI run of a45d9f8, codes 16, 28, 28 and 3).
 
@@ -146,46 +146,46 @@ The model's tanh limit at each corner is set so that its describing Gm at 100 mV
      - 16
      - 0.971
      - 287.7
-     - -48.4
+     - -44.9
      - -47.8
-     - -0.6
-     - -1.08
+     - +3.0
+     - -0.56
      - -1.28
-     - +0.20
-     - 200.3
+     - +0.73
+     - 282
    * - ss_hot
      - 29
      - 0.9901
      - 499.4
-     - -58.4
+     - -55.0
      - -57.6
-     - -0.8
-     - -0.91
+     - +2.6
+     - -0.78
      - -1.47
-     - +0.56
-     - 350
+     - +0.69
+     - 494.8
    * - ss_cold
      - 29
      - 0.9722
      - 294.1
-     - -49.8
+     - -45.8
      - -46.2
-     - -3.5
-     - -1.29
+     - +0.4
+     - -0.80
      - -1.54
-     - +0.24
-     - 205.4
+     - +0.74
+     - 288.1
    * - ff_cold
      - 3
      - 0.919
      - 166
-     - -39.1
+     - -36.6
      - -39.5
-     - +0.3
-     - -2.03
+     - +2.8
+     - -1.17
      - -2.33
-     - +0.31
-     - 125.2
+     - +1.16
+     - 183.2
 
 The sweep of the model is given in the table below, THD and tone gain in dB at each input level.
 
@@ -202,82 +202,100 @@ The sweep of the model is given in the table below, THD and tone gain in dB at e
      - THD ff_cold
      - gain ff_cold
    * - 25
-     - -80.9
-     - -0.09
-     - -91.4
-     - -0.63
-     - -83.1
+     - -79.1
+     - -0.12
+     - -89.7
+     - -0.65
+     - -80.5
      - -0.35
-     - -72.0
-     - 0.08
+     - -69.8
+     - 0.04
    * - 50
-     - -70.2
-     - -0.11
-     - -81.5
-     - -0.64
-     - -71.9
-     - -0.39
-     - -60.0
-     - 0.07
+     - -67.8
+     - -0.13
+     - -78.6
+     - -0.65
+     - -68.8
+     - -0.37
+     - -57.9
+     - 0.04
    * - 100
-     - -58.8
-     - -0.26
-     - -69.9
-     - -0.69
-     - -60.3
-     - -0.54
-     - -48.7
-     - -0.35
+     - -56.0
+     - -0.19
+     - -66.7
+     - -0.68
+     - -57.0
+     - -0.44
+     - -46.1
+     - -0.07
    * - 150
-     - -52.5
-     - -0.59
-     - -63.1
-     - -0.77
-     - -53.9
-     - -0.85
-     - -43.7
-     - -1.37
+     - -49.3
+     - -0.33
+     - -59.8
+     - -0.72
+     - -50.3
+     - -0.58
+     - -40.0
+     - -0.48
    * - 200
-     - -48.4
-     - -1.08
-     - -58.4
-     - -0.91
-     - -49.8
-     - -1.29
-     - -39.1
-     - -2.03
+     - -44.9
+     - -0.56
+     - -55.0
+     - -0.78
+     - -45.8
+     - -0.80
+     - -36.6
+     - -1.17
    * - 250
-     - -45.5
-     - -1.64
-     - -54.9
-     - -1.10
-     - -46.9
-     - -1.80
-     - 
-     - 
+     - -41.7
+     - -0.87
+     - -51.3
+     - -0.87
+     - -42.6
+     - -1.09
+     - -34.4
+     - -1.95
    * - 300
-     - 
-     - 
-     - -52.2
-     - -1.33
-     - -42.9
-     - -1.80
+     - -39.4
+     - -1.24
+     - -48.4
+     - -0.99
+     - -40.2
+     - -1.43
      - 
      - 
    * - 400
-     - 
-     - 
-     - -48.3
-     - -1.88
-     - -36.6
-     - -4.13
+     - -36.2
+     - -2.05
+     - -44.1
+     - -1.29
+     - -37.0
+     - -2.16
      - 
      - 
    * - 500
      - 
      - 
-     - -44.7
-     - -2.21
+     - -41.1
+     - -1.67
+     - 
+     - 
+     - 
+     - 
+   * - 600
+     - 
+     - 
+     - -38.9
+     - -2.08
+     - 
+     - 
+     - 
+     - 
+   * - 800
+     - 
+     - 
+     - -36.3
+     - -2.33
      - 
      - 
      - 
@@ -290,7 +308,7 @@ The sweep of the model is given in the table below, THD and tone gain in dB at e
 
 .. fullband: begin
 
-Written by design/model_records.py from `make records-fullband` at commit 00a24c7 on the model, with parameters from the model bench at commit 9104757 (signoff sim at each corner, design notes 1.29). Every figure is the model's. ngspice took 0.1 s of CPU time.
+Written by design/model_records.py from `make records-fullband` at commit cda5893 on the model, with parameters from the model bench of make mbench at commit cda5893. Every figure is the model's. ngspice took 0.1 s of CPU time.
 
 Each corner runs at its model bench code, from 0.1 to 20 MHz. Attenuation is the passband peak less the gain at the frequency. The figures are given in the table below.
 
@@ -310,48 +328,48 @@ Each corner runs at its model bench code, from 0.1 to 20 MHz. Attenuation is the
      - least attenuation, 6 to 20 MHz (dB)
    * - tt
      - 16
-     - 1.9884
-     - -0.45
-     - 0.505
-     - 0.07
-     - 62.4
+     - 1.988
+     - -0.47
+     - 0.407
+     - -0.00
+     - 62.3
      - 46.1
-     - 46.1
-     - 62.0
-     - 46.1
+     - 46.0
+     - 61.9
+     - 46.0
    * - ss_hot
      - 29
-     - 1.9801
-     - -0.87
-     - 0.75
-     - -0.61
+     - 1.9797
+     - -0.89
+     - 0.693
+     - -0.62
      - 61.7
      - 45.5
      - 45.4
-     - 60.8
+     - 61.0
      - 45.4
    * - ss_cold
      - 29
-     - 1.9822
-     - -0.77
-     - 0.526
-     - -0.27
+     - 1.9818
+     - -0.78
+     - 0.444
+     - -0.29
      - 62.0
-     - 45.8
+     - 45.7
      - 45.6
-     - 61.1
+     - 61.3
      - 45.6
    * - ff_cold
      - 3
-     - 2.0075
-     - +0.50
-     - 0.426
-     - 0.29
-     - 62.6
-     - 46.4
-     - 46.2
-     - 62.6
-     - 46.2
+     - 2.007
+     - +0.47
+     - 0.324
+     - 0.17
+     - 62.5
+     - 46.3
+     - 46.1
+     - 62.3
+     - 46.1
 
 The responses are shown below.
 
@@ -364,7 +382,7 @@ The responses are shown below.
 
 .. testmode: begin
 
-Written by design/model_records.py from `make records-testmode` at commit 00a24c7 on the model, with parameters from the model bench at commit 9104757 (signoff sim at each corner, design notes 1.29) and a tanh limit from the integrator bench (signoff sim at the model's code). Every figure is the model's. ngspice took 2.5 s of CPU time.
+Written by design/model_records.py from `make records-testmode` at commit cda5893 on the model, with parameters from the model bench of make mbench at commit cda5893 and a tanh limit from the integrator bench (signoff sim at the model's code). Every figure is the model's. ngspice took 2.4 s of CPU time.
 
 The model runs in test mode at tt and its model bench code (16), with the Verilated counter, the counter bench's clk_ref and pins (en at 0.2 us, test at 1.02 us) and its comparator for a slicer. The expected count comes from BP1's own zero crossings in the count window, as in the counter bench. The figures are given in the table below.
 
@@ -374,7 +392,7 @@ The model runs in test mode at tt and its model bench code (16), with the Verila
    * - figure
      - value
    * - model fc, normal mode (MHz)
-     - 1.9884
+     - 1.988
    * - osc_en rises (us)
      - 6.125
    * - oscillation start after osc_en (us)
@@ -382,19 +400,19 @@ The model runs in test mode at tt and its model bench code (16), with the Verila
    * - largest excursion in the first period (mV)
      - 23.8
    * - amplitude at BP1 (mV peak differential)
-     - 22.7
+     - 22.8
    * - oscillation frequency (MHz)
-     - 1.983
+     - 1.9833
    * - oscillation against fc (%)
-     - -0.271
+     - -0.238
    * - done rises (us)
      - 71.13
    * - count
      - 199
    * - expected count
-     - 198.30
+     - 198.33
    * - count error against fc (%)
-     - +0.08
+     - +0.10
 
 The oscillation at BP1 and the count are shown below.
 
