@@ -124,9 +124,9 @@ The figures of the samples are given in the table below.
 
 .. thd: begin
 
-Written by design/model_records.py from `make records-thd` at commit cda5893 on the model, with parameters from the model bench of make mbench at commit cda5893 and a tanh limit from the integrator bench (signoff sim at the model's code). Every figure is the model's. ngspice took 4.7 s of CPU time.
+Written by design/model_records.py from `make records-thd` at commit f1bf78a on the model, with parameters from the model bench of make mbench at commit cda5893 and a tanh limit from the integrator bench (signoff sim at the model's code). Every figure is the model's. ngspice took 4.8 s of CPU time.
 
-The model's tanh limit at each corner is set so that its describing Gm at 100 mV is the integrator bench's gm_100mv_ratio at the model's code. The tone gain is taken from the source behind the 1 kOhm resistors to the output, as in the thd bench, and the 1 dB compression point is the input level where it falls 1 dB below its value at 25 mVpp. The table below compares the model at 200 mVpp with the thd bench on the schematic (clean-clone CI run of a45d9f8, codes 16, 28, 28 and 3).
+The model's tanh limit at each corner is set so that its describing Gm at 100 mV is the integrator bench's gm_100mv_ratio at the model's code. The tone gain is taken from the source behind the 1 kOhm resistors to the output, as in the thd bench, and the 1 dB compression point is the input level where it falls 1 dB below its value at 25 mVpp. The table below compares the model at 200 mVpp with the thd bench on the schematic (clean-clone CI run of cda5893, codes 16, 29, 29 and 3).
 
 .. list-table::
    :header-rows: 1
@@ -147,44 +147,44 @@ The model's tanh limit at each corner is set so that its describing Gm at 100 mV
      - 0.971
      - 287.7
      - -44.9
-     - -47.8
-     - +3.0
+     - -51.2
+     - +6.4
      - -0.56
-     - -1.28
-     - +0.73
+     - -0.93
+     - +0.37
      - 282
    * - ss_hot
      - 29
      - 0.9901
      - 499.4
      - -55.0
-     - -57.6
-     - +2.6
+     - -59.0
+     - +4.0
      - -0.78
-     - -1.47
-     - +0.69
+     - -1.36
+     - +0.58
      - 494.8
    * - ss_cold
      - 29
      - 0.9722
      - 294.1
      - -45.8
-     - -46.2
-     - +0.4
+     - -48.0
+     - +2.2
      - -0.80
-     - -1.54
-     - +0.74
+     - -1.20
+     - +0.40
      - 288.1
    * - ff_cold
      - 3
      - 0.919
      - 166
      - -36.6
-     - -39.5
-     - +2.8
+     - -42.4
+     - +5.8
      - -1.17
-     - -2.33
-     - +1.16
+     - -1.26
+     - +0.09
      - 183.2
 
 The sweep of the model is given in the table below, THD and tone gain in dB at each input level.
