@@ -624,6 +624,14 @@ in section 4 on the schematic, is shown below.
 
 .. image:: response_corners.png
 
+The test oscillation at BP1 and the count at tt and code 16 are shown below,
+from the en_first run of the testmode bench in the clean-clone CI run of
+commit cda5893 on the schematic (``make curves``). osc_en rises 5 us after
+the later pin, the count starts 15 us later and done rises after 800 cycles
+of clk_ref with a count of 197.
+
+.. image:: testmode_tt.png
+
 The response of the behavioural model from 0.1 to 20 MHz at the four
 corners, each at its model bench code, is shown below. It comes from
 ``make records-fullband`` at commit 00a24c7 on the model (denflf model
