@@ -1096,3 +1096,16 @@ at ff_cold in the CI run of a45d9f8, 198 at tt in that of 49b0d35), and
 its tt frequency is 0.12% below that of the trapezoidal run. The testmode
 bench now sets rshunt = 1e12 with reltol = 1e-3 and KLU. The runs took 48
 to 55 minutes each with eight simulations sharing the machine.
+
+In the clean-clone CI run of commit cda5893, with the shunt and the trim
+search on the model, test_first at ss_hot (now code 29) stopped again at
+28.063 us, 0.8 ns after a clk_ref edge, while tt in both orders, ss_cold
+and ff_cold finished. That log holds no singular-matrix warning. A copy of
+the deck that also saved the slicer's nodes stopped at the same time, with
+BP1 at -12 mV, the latch's o1 at 0.63 V and o2 at 0.34 V, and the slicer's
+output unchanged from the cycle before, so the stop does not come with an
+edge at the counter's bridge. Copies with a 1 ns delay in the counter's
+input bridge and with the Sparse solver in place of KLU ran past that time
+and were stopped by hand, unfinished, after 34 minutes to free the machine
+for CI. The shunt alone is therefore not the cure, and the stop is still
+open.
