@@ -1056,8 +1056,8 @@ unchanged (its flattened netlist is the same as before), so its layout
 needs no change.
 
 
-1.33 Test-mode stops cured by a shunt on every node
----------------------------------------------------
+1.33 Test-mode stops and a shunt on every node
+----------------------------------------------
 
 The decks of the test-mode bench from the clean-clone CI run of commit
 a45d9f8 (schematic, codes 16, 28, 28 and 3) were copied and rerun outside

@@ -205,8 +205,9 @@ The table below holds one row for each finding.
      - The test-mode bench never finishes.
      - high
      - The run was measured and cut (d_cosim delay, clock edges, trtol
-       restored, KLU), and its stops at the slicer's decision ended with a
-       1 TOhm shunt on every node (design notes 1.33).
+       restored, KLU). A 1 TOhm shunt on every node ended five of its stops
+       at the slicer's decision, but test_first at ss_hot still stops there
+       (design notes 1.33, pending).
      - benches/testmode.py at every corner.
    * - LR-07
      - A dead bias passes the start-up row.
