@@ -46,7 +46,8 @@ vps    prs   0     {vdd-0.15}
 * Loop injection
 * ------------------------------------------------------------------------------
 * Middlebrook double injection across the servo's gate resistor, which the
-* voltage source shunts: v(vgn) = v(vctl) + vinj. At DC it is a short.
+* voltage source shunts: v(vgn) = v(vctl) + vinj. At DC it is a short. Its
+* + node is the driven side, so i(vinj) flows from vgn back into vctl.
 vinj   xservo.vgn xservo.vctl dc 0 ac 0
 iinj   0     xservo.vgn  dc 0 ac 0
 
@@ -121,7 +122,7 @@ foreach code 0 16 30 31
     alter @vinj[acmag] = 0
     alter @iinj[acmag] = 1
     ac dec 20 1k 100meg
-    let ti = -i(vinj)/(1 - i(vinj))
+    let ti = i(vinj)/(1 - i(vinj))
     let tvv = {$vplot}.tv
     let loop = (tvv*ti - 1)/(tvv + ti + 2)
     let loop_db = db(loop)
