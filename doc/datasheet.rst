@@ -120,6 +120,12 @@ from its extracted layout, and the counter's flow figures from its routed
 layout. Rows that are not met are listed with their reasons in
 signoff/pending.
 
+bias_start is the time from the end of the supply ramp (its 90% point, 1 us
+ramp) or from en, whichever start is slower, until the bias current that the
+servo sets is within 2% of its designed value, at code 16. The whole supply
+current settles later, after the filter's common-mode loops, and the start
+is slower at the higher codes that the ss corners trim to.
+
 .. results: begin
 
 The tables below are written by design/results.py from the clean-clone CI run of commit a45d9f8 (`CI=true bash .ci/run`). The worst margin is the room left inside the limit at the corner nearest to it, negative where the row is missed.

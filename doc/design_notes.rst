@@ -548,12 +548,12 @@ about 17. In a scratch run of the same deck, the loads at L = 2 um as well
 gave 58.3 dB at ss_hot, and a longer booster pair gave no gain and up to
 1 mrad more phase lag.
 
-With the change, signoff sim of the ac and servo benches at the four
-corners (schematic, trimmed codes 16, 28, 28 and 3) gave a ripple of
-0.48, 0.71, 0.54 and 0.45 dB at tt, ss_hot, ss_cold and ff_cold, an fc
-error of -0.57, -1.93, -2.04 and +0.56%, Q0 of biquads 2 and 3 from 15.35
-to 15.96, and servo phase margins of 72.6 to 78.4 deg. A signoff run of
-denflf_biquad with the change passed (DRC, LVS and the extracted Q0).
+With the change, signoff sim of the ac bench at the four corners
+(schematic, trimmed codes 16, 28, 28 and 3) gave a ripple of 0.48, 0.71,
+0.54 and 0.45 dB at tt, ss_hot, ss_cold and ff_cold, an fc error of -0.57,
+-1.93, -2.04 and +0.56%, and Q0 of biquads 2 and 3 from 15.35 to 15.96. A
+signoff run of denflf_biquad with the change passed (DRC, LVS and the
+extracted Q0).
 
 The clean-clone CI run of commit 49b0d35 then lost the oscillator bench at
 tt: the operating point of biquad 1 alone with the bias and servo failed in

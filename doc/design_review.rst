@@ -5,7 +5,7 @@ denflf design review findings
 1 Review
 ========
 
-The plan was reviewed before any circuit existed, by reading and hand calculation, and a second reading of the plan and the specification added four cases (R2). The first transistor cut was then run at the four corners with eight mismatch samples and read again (LR), and the revised plan was read once more (R3). Each finding below is kept with its failing case, its severity, the fix taken (or the reason for none) and the testbench or test that covers it. A cover that does not meet its limit yet is listed in signoff/pending.
+The plan was reviewed before any circuit existed, by reading and hand calculation, and a second reading of the plan and the specification added four cases (R2). The first transistor cut was then run at the four corners with eight mismatch samples and read again (LR), and the revised plan was read once more (R3). Findings on the built design's benches and documents that came later are numbered from B-01. Each finding below is kept with its failing case, its severity, the fix taken (or the reason for none) and the testbench or test that covers it. A cover that does not meet its limit yet is listed in signoff/pending.
 
 2 Findings
 ==========
@@ -290,3 +290,17 @@ The table below holds one row for each finding.
      - benches/family.py (Gm ratio and lag of every small transconductor);
        benches/ac.py (ripple, Q0, f0 of each biquad), ripple_mismatch, the
        resonator row.
+   * - B-01
+     - The servo bench's current-injection ratio had the wrong sign, so
+       servo_pm overstated the margin.
+     - medium
+     - The sign follows the orientation of the deck's injection source.
+     - tests/test_servo_loop.py (the deck's lines on a known loop);
+       benches/servo.sp.
+   * - B-02
+     - bias_start reads as the settling of the supply current, which comes
+       later.
+     - low
+     - The datasheet and README state the measure: the servo's bias current
+       within 2% of its designed value, at code 16.
+     - benches/startup.py.

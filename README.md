@@ -22,6 +22,8 @@ The signal flows from the mixer pins through g_in into biquad 1, and from each r
 
 Every whole-filter figure comes from the schematic (transistors, no layout). The biquad's Q0 comes from its extracted layout (capacitance only). The benches that need a trimmed filter run their own trim search at 27 C and 1.2 V with the corner's process and passives, which predicts each code's test-mode count on the behavioural model and keeps the code nearest the tester's target, then measure at the corner. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C, wcs passives), ss_cold (1.08 V, -40 C, wcs) and ff_cold (1.32 V, -40 C, bcs).
 
+bias_start is the time from the end of the supply ramp (its 90% point, 1 us ramp) or from en, whichever start is slower, until the bias current that the servo sets is within 2% of its designed value, at code 16. The whole supply current settles later, after the filter's common-mode loops, and the start is slower at the higher codes that the ss corners trim to.
+
 The datasheet (doc/datasheet.rst) gives the same rows with their margins, the pins, the tester's trim procedure and the curves.
 
 <!-- results: begin -->
