@@ -5,7 +5,7 @@ denflf crossing runs
 1 Runs
 ======
 
-Written by design/crossings.py (make crossings) on 2026-12-24 22:33 UTC at commit 5a43847, from `signoff sim design/crossings.toml` on the schematic. The crossings are listed below. The integrator and resonator benches are forced to codes 0 and 31; the servo bench covers codes 0, 16 and 31 itself and the oscillator bench runs at code 16.
+Written by design/crossings.py (make crossings) on 2026-12-26 00:38 UTC at commit 82c92b8, from `signoff sim design/crossings.toml` on the schematic. The crossings are listed below. The integrator and resonator benches are forced to codes 0 and 31; the servo bench covers codes 0, 16 and 31 itself and the oscillator bench runs at code 16.
 
 - x_ff_hot_low: ff, 1.08 V, 125 C, bcs passives
 - x_ss_bcs: ss, 1.08 V, -40 C, bcs passives
@@ -123,19 +123,19 @@ The table below gives the servo bench at each crossing.
      - servo_n_ratio
    * - x_ff_hot_low
      - own
-     - 73.74
+     - 55.96
      - 389
      - 490.2
      - 1.568
    * - x_ss_bcs
      - own
-     - 76.65
+     - 59.08
      - 420.5
      - 553.6
      - 1.588
    * - x_ff_wcs
      - own
-     - 77.38
+     - 64
      - 322.8
      - 903.8
      - 1.598
