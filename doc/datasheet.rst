@@ -128,7 +128,7 @@ is slower at the higher codes that the ss corners trim to.
 
 .. results: begin
 
-The tables below are written by design/results.py from the clean-clone CI run of commit a45d9f8 (`CI=true bash .ci/run`). The worst margin is the room left inside the limit at the corner nearest to it, negative where the row is missed.
+The tables below are written by design/results.py from the clean-clone CI run of commit 08cd5ec (`CI=true bash .ci/run`). The worst margin is the room left inside the limit at the corner nearest to it, negative where the row is missed.
 
 The rows of denflf (verdict OPEN) are these.
 
@@ -146,38 +146,38 @@ The rows of denflf (verdict OPEN) are these.
      - status
    * - ripple
      - at most 1 dB
-     - 0.4809
-     - 0.7916
-     - 0.5529
-     - 0.4513
-     - 0.2084 (ss_hot)
+     - 0.3608
+     - 0.682
+     - 0.4322
+     - 0.3135
+     - 0.318 (ss_hot)
      - schematic
      - met
    * - atten_0p6
      - at least 30 dB
-     - 46.09
-     - 45.43
-     - 45.5
-     - 46.35
-     - 15.43 (ss_hot)
+     - 45.95
+     - 45.54
+     - 45.59
+     - 46.17
+     - 15.54 (ss_hot)
      - schematic
      - met
    * - fc_error
      - -3 to 3 %
-     - -0.575
-     - -1.913
-     - -2.029
-     - 0.5585
-     - 0.9708 (ss_cold)
+     - -0.5977
+     - -0.5065
+     - -0.4887
+     - 0.5266
+     - 2.402 (tt)
      - schematic
      - met
    * - gain_typ
      - -1 to 1 dB
-     - -0.08633
+     - -0.2842
      -
      -
      -
-     - 0.9137 (tt)
+     - 0.7158 (tt)
      - schematic
      - met
    * - ripple_mismatch
@@ -186,45 +186,45 @@ The rows of denflf (verdict OPEN) are these.
      -
      -
      -
-     - 0.2221 (tt sample 1)
-     - schematic
-     - met
+     -
+     -
+     - no value, pending
    * - ripple_stretch
      - at most 0.2 dB
-     - 0.4809
+     - 0.3608
      -
      -
      -
-     - -0.2809 (tt)
+     - -0.1608 (tt)
      - schematic
      - missed (stretch)
    * - atten_stretch
      - at least 40 dB
-     - 46.09
-     - 45.43
-     - 45.5
-     - 46.35
-     - 5.432 (ss_hot)
+     - 45.95
+     - 45.54
+     - 45.59
+     - 46.17
+     - 5.54 (ss_hot)
      - schematic
      - met (stretch)
    * - thd
      - at most -32 dB
-     - -47.84
-     - -57.57
-     - -46.24
-     - -39.48
-     - 7.478 (ff_cold)
+     - -51.24
+     - -58.96
+     - -48.03
+     - -42.39
+     - 10.39 (ff_cold)
      - schematic
      - met
    * - tone_gain
      - -2 to 2 dB
-     - -1.283
-     - -1.472
-     - -1.538
-     - -2.335
-     - -0.3348 (ff_cold)
+     - -0.9303
+     - -1.36
+     - -1.2
+     - -1.256
+     - 0.6401 (ss_hot)
      - schematic
-     - missed, pending
+     - met
    * - cmfb_integrator
      - at least 55 deg
      -
@@ -272,11 +272,11 @@ The rows of denflf (verdict OPEN) are these.
      - no value, pending
    * - bias_start
      - at most 5 us
-     - 2.283
-     - 3.253
-     - 3.628
-     - 3.683
-     - 1.317 (ff_cold)
+     - 2.333
+     - 3.232
+     - 3.625
+     - 3.688
+     - 1.312 (ff_cold)
      - schematic
      - met
    * - osc_start
@@ -299,31 +299,31 @@ The rows of denflf (verdict OPEN) are these.
      - no value, pending
    * - power
      - at most 7 mW
-     - 6.227
+     - 6.523
      -
      -
      -
-     - 0.7726 (tt)
+     - 0.4769 (tt)
      - schematic
      - met
    * - model_fc
      - -1 to 1 %
-     -
-     -
-     -
-     -
-     -
-     -
-     - missed, pending
+     - 0.1245
+     - -0.3749
+     - -0.2962
+     - -0.05034
+     - 0.6251 (ss_hot)
+     - schematic
+     - met
    * - counter_bench
      - at most 0
+     - 0
      -
      -
      -
-     -
-     -
-     -
-     - missed, pending
+     - 0 (tt)
+     - RTL
+     - met
    * - counter_reset
      - at most 0
      - 0
@@ -381,28 +381,28 @@ The rows of denflf (verdict OPEN) are these.
    * - integrator_phase
      - -6.25 to -3.25 mrad
      - -5.306
-     - -4.451
-     - -4.5
-     - -5.656
-     - 0.594 (ff_cold)
+     - -4.27
+     - -4.39
+     - -5.575
+     - 0.6749 (ff_cold)
      - schematic
      - met
    * - integrator_gain
      - at least 60 dB
      - 63.26
-     - 54.37
-     - 62.73
-     - 69.01
-     - -5.627 (ss_hot)
+     - 54.11
+     - 62.47
+     - 68.87
+     - -5.89 (ss_hot)
      - schematic
      - missed, pending
    * - servo_pm
      - at least 55 deg
-     - 72.87
-     - 72.68
-     - 78.35
-     - 76.14
-     - 17.68 (ss_hot)
+     - 58.37
+     - 59.89
+     - 64.39
+     - 58.68
+     - 3.366 (tt)
      - schematic
      - met
    * - gm_drift
@@ -417,28 +417,28 @@ The rows of denflf (verdict OPEN) are these.
    * - dampcm_margin
      - at least 10 dB
      - 39.93
-     - 40.22
-     - 43.31
-     - 39.66
-     - 29.66 (ff_cold)
+     - 40.29
+     - 43.34
+     - 39.65
+     - 29.65 (ff_cold)
      - schematic
      - met
    * - dampcm_sign
      - -90 to 90 deg
      - -7.577e-05
-     - -7.739e-05
-     - -9.969e-05
-     - -9.059e-05
+     - -7.688e-05
+     - -0.0001008
+     - -8.854e-05
      - 90 (ss_cold)
      - schematic
      - met
    * - dampcm_gain
      - at most -6 dB
      - -17.96
-     - -16.39
-     - -16.86
+     - -16.23
+     - -16.66
      - -18.21
-     - 10.39 (ss_hot)
+     - 10.23 (ss_hot)
      - schematic
      - met
    * - osc_pull
@@ -452,11 +452,11 @@ The rows of denflf (verdict OPEN) are these.
      - met
    * - family_gm
      - at most 0.5 %
-     - 0.01567
-     - 0.9571
-     - 0.5474
-     - 1.144
-     - -0.6442 (ff_cold)
+     - 1.017
+     - 1.354
+     - 1.916
+     - 1.2
+     - -1.416 (ss_cold)
      - schematic
      - missed, pending
    * - family_lag
@@ -468,6 +468,24 @@ The rows of denflf (verdict OPEN) are these.
      - -9.528 (ss_cold)
      - schematic
      - missed, pending
+   * - model_q0_max
+     - at most 16.49
+     - 15.96
+     - 15.26
+     - 15.61
+     - 15.95
+     - 0.5275 (tt)
+     - schematic
+     - met
+   * - model_q0_min
+     - at least 14.44
+     - 15.83
+     - 14.99
+     - 15.51
+     - 15.89
+     - 0.5473 (ss_hot)
+     - schematic
+     - met
 
 The rows of denflf_biquad (verdict PASS) are these.
 
@@ -486,10 +504,10 @@ The rows of denflf_biquad (verdict PASS) are these.
    * - q0
      - 14.44 to 16.49
      - 16.03
-     - 15.3
-     - 15.45
-     - 16.08
-     - 0.4069 (ff_cold)
+     - 15.25
+     - 15.43
+     - 16.1
+     - 0.3924 (ff_cold)
      - extracted layout
      - met
 

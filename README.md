@@ -27,80 +27,82 @@ bias_start is the time from the end of the supply ramp (its 90% point, 1 us ramp
 The datasheet (doc/datasheet.rst) gives the same rows with their margins, the pins, the tester's trim procedure and the curves.
 
 <!-- results: begin -->
-The tables below are written by design/results.py from the clean-clone CI run of commit a45d9f8 (`CI=true bash .ci/run`). The column 'from' says whether a row was judged on the schematic or on the extracted layout.
+The tables below are written by design/results.py from the clean-clone CI run of commit 08cd5ec (`CI=true bash .ci/run`). The column 'from' says whether a row was judged on the schematic or on the extracted layout.
 
 The rows of denflf (verdict OPEN) are these.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | from | status |
 |---|---|---|---|---|---|---|---|
-| ripple | at most 1 dB | 0.4809 | 0.7916 | 0.5529 | 0.4513 | schematic | met |
-| atten_0p6 | at least 30 dB | 46.09 | 45.43 | 45.5 | 46.35 | schematic | met |
-| fc_error | -3 to 3 % | -0.575 | -1.913 | -2.029 | 0.5585 | schematic | met |
-| gain_typ | -1 to 1 dB | -0.08633 |  |  |  | schematic | met |
-| ripple_mismatch | at most 1 dB |  |  |  |  | schematic | met |
-| ripple_stretch | at most 0.2 dB | 0.4809 |  |  |  | schematic | missed (stretch) |
-| atten_stretch | at least 40 dB | 46.09 | 45.43 | 45.5 | 46.35 | schematic | met (stretch) |
-| thd | at most -32 dB | -47.84 | -57.57 | -46.24 | -39.48 | schematic | met |
-| tone_gain | -2 to 2 dB | -1.283 | -1.472 | -1.538 | -2.335 | schematic | missed, pending |
+| ripple | at most 1 dB | 0.3608 | 0.682 | 0.4322 | 0.3135 | schematic | met |
+| atten_0p6 | at least 30 dB | 45.95 | 45.54 | 45.59 | 46.17 | schematic | met |
+| fc_error | -3 to 3 % | -0.5977 | -0.5065 | -0.4887 | 0.5266 | schematic | met |
+| gain_typ | -1 to 1 dB | -0.2842 |  |  |  | schematic | met |
+| ripple_mismatch | at most 1 dB |  |  |  |  |  | no value, pending |
+| ripple_stretch | at most 0.2 dB | 0.3608 |  |  |  | schematic | missed (stretch) |
+| atten_stretch | at least 40 dB | 45.95 | 45.54 | 45.59 | 46.17 | schematic | met (stretch) |
+| thd | at most -32 dB | -51.24 | -58.96 | -48.03 | -42.39 | schematic | met |
+| tone_gain | -2 to 2 dB | -0.9303 | -1.36 | -1.2 | -1.256 | schematic | met |
 | cmfb_integrator | at least 55 deg |  |  |  |  |  | no value, pending |
 | cmfb_damping | at least 55 deg |  |  |  |  |  | no value, pending |
 | cmfb_input | at least 55 deg |  |  |  |  |  | no value, pending |
 | cmfb_feedback | at least 55 deg |  |  |  |  |  | no value, pending |
 | cmfb_summing | at least 55 deg |  |  |  |  |  | no value, pending |
-| bias_start | at most 5 us | 2.283 | 3.253 | 3.628 | 3.683 | schematic | met |
+| bias_start | at most 5 us | 2.333 | 3.232 | 3.625 | 3.688 | schematic | met |
 | osc_start | at most 20 us |  |  |  |  |  | no value, pending |
 | count_error | -2 to 2 % |  |  |  |  |  | no value, pending |
-| power | at most 7 mW | 6.227 |  |  |  | schematic | met |
-| model_fc | -1 to 1 % |  |  |  |  |  | missed, pending |
-| counter_bench | at most 0 |  |  |  |  |  | missed, pending |
+| power | at most 7 mW | 6.523 |  |  |  | schematic | met |
+| model_fc | -1 to 1 % | 0.1245 | -0.3749 | -0.2962 | -0.05034 | schematic | met |
+| counter_bench | at most 0 | 0 |  |  |  | RTL | met |
 | counter_reset | at most 0 | 0 |  |  |  | RTL | met |
 | flow_route | at most 0 | 0 |  |  |  | RTL | met |
 | flow_setup_slow | at least 0 ns | 48.77 |  |  |  | RTL | met |
 | flow_hold_slow | at least 0 ns | 0.3818 |  |  |  | RTL | met |
 | flow_setup_fast | at least 0 ns | 49.34 |  |  |  | RTL | met |
 | flow_hold_fast | at least 0 ns | 0.1318 |  |  |  | RTL | met |
-| integrator_phase | -6.25 to -3.25 mrad | -5.306 | -4.451 | -4.5 | -5.656 | schematic | met |
-| integrator_gain | at least 60 dB | 63.26 | 54.37 | 62.73 | 69.01 | schematic | missed, pending |
-| servo_pm | at least 55 deg | 72.87 | 72.68 | 78.35 | 76.14 | schematic | met |
+| integrator_phase | -6.25 to -3.25 mrad | -5.306 | -4.27 | -4.39 | -5.575 | schematic | met |
+| integrator_gain | at least 60 dB | 63.26 | 54.11 | 62.47 | 68.87 | schematic | missed, pending |
+| servo_pm | at least 55 deg | 58.37 | 59.89 | 64.39 | 58.68 | schematic | met |
 | gm_drift | at most 0.5 % | 0.5687 | 0.711 | 0.711 | 0.4791 | schematic | missed, pending |
-| dampcm_margin | at least 10 dB | 39.93 | 40.22 | 43.31 | 39.66 | schematic | met |
-| dampcm_sign | -90 to 90 deg | -7.577e-05 | -7.739e-05 | -9.969e-05 | -9.059e-05 | schematic | met |
-| dampcm_gain | at most -6 dB | -17.96 | -16.39 | -16.86 | -18.21 | schematic | met |
+| dampcm_margin | at least 10 dB | 39.93 | 40.29 | 43.34 | 39.65 | schematic | met |
+| dampcm_sign | -90 to 90 deg | -7.577e-05 | -7.688e-05 | -0.0001008 | -8.854e-05 | schematic | met |
+| dampcm_gain | at most -6 dB | -17.96 | -16.23 | -16.66 | -18.21 | schematic | met |
 | osc_pull | -0.5 to 0.5 % | -0.1814 | -0.1242 | -0.2341 | -0.2668 | schematic | met |
-| family_gm | at most 0.5 % | 0.01567 | 0.9571 | 0.5474 | 1.144 | schematic | missed, pending |
+| family_gm | at most 0.5 % | 1.017 | 1.354 | 1.916 | 1.2 | schematic | missed, pending |
 | family_lag | at most 3 mrad | 10.09 | 11.5 | 12.53 | 8.973 | schematic | missed, pending |
+| model_q0_max | at most 16.49 | 15.96 | 15.26 | 15.61 | 15.95 | schematic | met |
+| model_q0_min | at least 14.44 | 15.83 | 14.99 | 15.51 | 15.89 | schematic | met |
 
 The rows of denflf_biquad (verdict PASS) are these.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | from | status |
 |---|---|---|---|---|---|---|---|
-| q0 | 14.44 to 16.49 | 16.03 | 15.3 | 15.45 | 16.08 | extracted layout | met |
+| q0 | 14.44 to 16.49 | 16.03 | 15.25 | 15.43 | 16.1 | extracted layout | met |
 
 The benches also print the figures below, on the same netlists.
 
 | bench | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| ac | trim code | 16 | 28 | 28 | 3 |
-| ac | centre frequency (MHz) | 1.986 | 1.959 | 1.957 | 2.009 |
-| ac | Q0 of biquad 2 in place | 15.87 | 15.09 | 15.28 | 15.91 |
-| ac | Q0 of biquad 3 in place | 15.89 | 15.11 | 15.31 | 15.93 |
-| thd | gain of the 2.0 MHz tone (dB) | -1.283 | -1.472 | -1.538 | -2.335 |
-| integrator | integrator Gm at 100 mV over small-signal Gm | 0.971 | 0.9896 | 0.9704 | 0.9156 |
-| integrator | folding sink VDS margin (mV) | 50.27 | 61.59 | 31.01 | 41.7 |
-| integrator | tail VDS margin (mV) | 11.81 | -15.01 | 6.465 | 42.67 |
+| ac | trim code | 16 | 29 | 29 | 3 |
+| ac | centre frequency (MHz) | 1.986 | 1.987 | 1.988 | 2.008 |
+| ac | Q0 of biquad 2 in place | 15.87 | 15.1 | 15.36 | 15.91 |
+| ac | Q0 of biquad 3 in place | 15.89 | 15.15 | 15.39 | 15.92 |
+| thd | gain of the 2.0 MHz tone (dB) | -0.9303 | -1.36 | -1.2 | -1.256 |
+| integrator | integrator Gm at 100 mV over small-signal Gm | 0.971 | 0.9901 | 0.9722 | 0.919 |
+| integrator | folding sink VDS margin (mV) | 50.27 | 61.67 | 31.06 | 41.71 |
+| integrator | tail VDS margin (mV) | 11.81 | -15.48 | 6.213 | 42.2 |
 | servo | servo current step a code | 1.015 | 1.015 | 1.015 | 1.015 |
 | oscillator | test oscillation at BP1, biquad 1 alone (mV peak) | 18.4 | 18.11 | 16.05 | 19.6 |
 | oscillator | test oscillation start, biquad 1 alone (us) | 2.179 | 5.911 | 5.647 | 1.576 |
-| resonator | f0 of the biquad alone (MHz) | 1.967 | 1.943 | 1.941 | 1.96 |
-| testmode | test count, en first |  |  | 195 | 200 |
-| startup | bias start (us) | 2.283 | 3.253 | 3.628 | 3.683 |
+| resonator | f0 of the biquad alone (MHz) | 1.967 | 1.972 | 1.972 | 1.988 |
+| testmode | test count, en first | 197 |  | 198 | 200 |
+| startup | bias start (us) | 2.333 | 3.232 | 3.625 | 3.688 |
 
 The mismatch samples at tt, by fixed seed, give the figures below.
 
 | figure | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
-| ripple (dB) | 0.7779 | 0.6518 | 0.2813 | 0.4783 | 0.2906 | 0.4757 | 0.5559 | 0.2294 |
-| f0 spread of the biquads (%) | 0.2064 | 0.107 | 0.2361 | 0.1187 | 0.1254 | 0.09188 | 0.1189 | 0.1716 |
+| ripple (dB) | 0.6352 | 0.5326 | no value | no value | 0.3815 | 0.2845 | 0.5242 | 0.251 |
+| f0 spread of the biquads (%) | 0.1657 | 0.1066 | no value | no value | 0.1649 | 0.1131 | 0.1252 | 0.1993 |
 
 <!-- results: end -->
 
