@@ -658,22 +658,22 @@ of clk_ref with a count of 197.
 
 The response of the behavioural model from 0.1 to 20 MHz at the four
 corners, each at its model bench code, is shown below. It comes from
-``make records-fullband`` at commit 00a24c7 on the model (denflf model
+``make records-fullband`` at commit cda5893 on the model (denflf model
 records, section 3).
 
 .. image:: model_response_full.png
 
 THD and the gain of the 2.0 MHz tone against the differential input level
 are shown below for the model at the four corners, from ``make records-thd``
-at commit 00a24c7 on the model with the integrator's measured compression
+at commit f1bf78a on the model with the integrator's measured compression
 (denflf model records, section 2). The crosses are the thd bench at
-200 mVpp on the schematic, from the run named in section 4.
+200 mVpp on the schematic, from the clean-clone CI run of commit cda5893.
 
 .. image:: model_thd.png
 
 The test oscillation at BP1 and the count of the Verilated test_counter are
 shown below for the model at tt and code 16, from ``make records-testmode``
-at commit 00a24c7 on the model (denflf model records, section 4). osc_en
+at commit cda5893 on the model (denflf model records, section 4). osc_en
 rises at the dotted line and done at the dashed one.
 
 .. image:: model_testmode.png
