@@ -6,6 +6,13 @@ COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/test_counter_cosim.so
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS      ?= $(shell nproc)
+LOG_DIR   := build/logs
+
+# The drawn biquad's run shares the machine with the whole filter's, whose
+# test-mode transients are the longest part of CI, so it takes two cores.
+JOBS_denflf_biquad ?= 2
+jobs_of = $(or $(JOBS_$(basename $(notdir $1))),$(JOBS))
+log_of  = $(LOG_DIR)/$(basename $(notdir $1)).log
 AC_TT     := build/signoff/denflf.sim.ac/spec/ac/tt
 PYTHON_EXE ?= python3
 MODEL_DIR  := build/model
@@ -36,11 +43,21 @@ test: pytest signoff
 pytest: model
 	python3 -m pytest -q tests
 
+# the configurations run side by side, each into its own log, which is
+# printed whole once all have ended; any that fails fails the target
 signoff: cosim model layout
-	@for config in $(CONFIGS); do \
-	    echo "== signoff run $$config"; \
-	    signoff run $$config -j $(JOBS) || exit 1; \
-	done
+	@mkdir -p $(LOG_DIR)
+	@pids=; \
+	$(foreach config,$(CONFIGS),\
+	    echo "== signoff run $(config) started, -j $(call jobs_of,$(config)), log in $(call log_of,$(config))"; \
+	    signoff run $(config) -j $(call jobs_of,$(config)) > $(call log_of,$(config)) 2>&1 & \
+	    pids="$$pids $$!"; ) \
+	status=0; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	$(foreach config,$(CONFIGS),\
+	    echo "== signoff run $(config)"; \
+	    cat $(call log_of,$(config)); ) \
+	exit $$status
 
 # the README's and datasheet's results tables from the last sign-off runs;
 # RUN names them

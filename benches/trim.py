@@ -2,6 +2,10 @@
 # trim.py : trim search on the model's test-mode count
 # ==============================================================================
 
+import fcntl
+import hashlib
+import os
+import pickle
 from pathlib import Path
 
 import filter as bench
@@ -26,6 +30,9 @@ T_SETTLE     = 15e-6
 T_WINDOW     = 50e-6
 T_STOP       = T_OSC_EN + T_SETTLE + T_WINDOW
 T_MAX_STEP   = 2e-9
+
+# what a search reads besides its header and netlist
+SOURCES      = ("circuits/*.sp", "model/*", "benches/*.py", "build/model/*.osdi")
 
 
 # ------------------------------------------------------------------------------
@@ -59,7 +66,67 @@ def model_count(values, folder):
 # Search
 # ------------------------------------------------------------------------------
 
-def search(context, netlist=None):
+def without_comments(text):
+    return "\n".join(line for line in text.splitlines() if not line.lstrip().startswith("*")).encode()
+
+
+def inputs_key(header, netlist, root=None):
+    """Digest of everything that a search reads: its header, netlist and sources.
+
+    Comment lines of the header and netlist are left out, because signoff
+    writes the corner's and the bench's names there. The kit's model files
+    are not read, so a kit changed in place needs a clean build.
+    """
+    root = Path(root or bench.ROOT)
+    digest = hashlib.sha256()
+    sources = sorted(path for pattern in SOURCES for path in root.glob(pattern) if path.is_file())
+    texts = [without_comments(header), without_comments(Path(netlist).read_text())]
+    texts += [str(path.relative_to(root)).encode() + b"\n" + path.read_bytes() for path in sources]
+    for text in texts:
+        digest.update(len(text).to_bytes(8, "little") + text)
+    return digest.hexdigest()
+
+
+def run_store(folder):
+    """Folder trim/ beside spec/ in the signoff run's output, which signoff empties first."""
+    folder = Path(folder).resolve()
+    if folder.parent.parent.name != "spec":
+        return None
+    return folder.parent.parent.parent / "trim"
+
+
+def search(context, netlist=None, cache=None):
+    """The search's result, made once for each set of inputs in a signoff run.
+
+    The trim conditions are 27 C and 1.2 V at every corner, so corners of one
+    process and their benches share a search. The first bench to ask makes
+    it, under a lock that the others wait on, and the others print where its
+    decks are. A bench run outside a signoff run's spec/ folder searches alone.
+    """
+    cache = cache or run_store(context.folder)
+    if cache is None:
+        return fresh_search(context, netlist)
+    cache = Path(cache)
+    cache.mkdir(parents=True, exist_ok=True)
+    key = inputs_key(context.at_trim_conditions(), netlist or context.netlist)
+    stored = cache / f"{key}.pickle"
+    with open(cache / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if stored.exists():
+            try:
+                folder, found = pickle.loads(stored.read_bytes())
+            except Exception as error:
+                raise bench.BenchError(f"the stored trim search {stored} cannot be read: {error}") from None
+            print(f"note: trim search taken from {folder}, made there on the same inputs")
+            return found
+        found = fresh_search(context, netlist)
+        partial = stored.with_suffix(f".{os.getpid()}")
+        partial.write_bytes(pickle.dumps((str(context.folder / "trim"), found)))
+        partial.replace(stored)
+        return found
+
+
+def fresh_search(context, netlist=None):
     """Code whose model count at 27 C and 1.2 V is nearest TARGET_COUNT.
 
     The model is built at code 16 under the trim conditions with the

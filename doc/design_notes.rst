@@ -1109,3 +1109,33 @@ input bridge and with the Sparse solver in place of KLU ran past that time
 and were stopped by hand, unfinished, after 34 minutes to free the machine
 for CI. The shunt alone is therefore not the cure, and the stop is still
 open.
+
+1.34 CI time and the test-mode transients
+-----------------------------------------
+
+The clean-clone CI runs of commits 08cd5ec and 3e6e146 took 6794 s and
+7358 s on eight cores, and the project's CI stopped its run of 4071654 at
+its limit of 7200 s. In the run of 3e6e146 the test-mode bench ran 60 to
+70 minutes at tt, ss_cold and ff_cold. It could not start until the 24 runs of the ac, thd, cmfb and startup benches ahead of
+them had taken cores, 22 minutes in, and the planted faults (18 minutes)
+and the drawn biquad's run (11 minutes) followed them one after another.
+Each transient takes about 70,000 time points, 61 to each clk_ref cycle,
+most of them in the 1.5 ns after each edge while the clock buffers and the
+three slicers switch. The trim search, 3 to 4 minutes, ran again in
+each of the 36 runs of the ac, thd, testmode, model, cmfb, dampcm and
+integrator benches.
+
+Two clock waveforms were tried on copies of the tt deck (test_first, code
+16, schematic) run to 20 us, 6 us of clock. The PWL clock with Gear took
+5714 time points in 211 s. A clock without breakpoints (a tanh of a sine
+with 300 ps edges) with the trapezoidal rule took 2408 in 122 s, but run to
+the end its decks stopped with "timestep too small" at every corner
+between 16.0 and 23.0 us, and with Gear it stopped at 19.5 us. The PWL
+clock with Gear stays.
+
+The trim search is therefore made once in a signoff run for each model
+corner and mismatch sample, because the tester trims at 27 C and 1.2 V
+whatever the corner, and the other benches of the run read it from the
+run's own folder. That leaves 11 searches of the 36, as ss_hot and ss_cold
+share theirs. The two configurations now run side by side, the drawn
+biquad's on two cores.

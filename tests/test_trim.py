@@ -177,7 +177,7 @@ class Context:
 
 def test_search_picks_the_code_nearest_the_target(monkeypatch):
     stub = Stub(monkeypatch, at16=200.0 * STEP ** -3)
-    code, figures, (header, reference) = trim.search(Context())
+    code, figures, (header, reference) = trim.fresh_search(Context())
     assert code == 19
     assert figures["trim_code"] == 19
     assert figures["trim_count_model"] == pytest.approx(200.0)
@@ -189,7 +189,7 @@ def test_search_picks_the_code_nearest_the_target(monkeypatch):
 
 def test_search_scales_gm_by_the_unity_frequency(monkeypatch):
     Stub(monkeypatch, at16=trim.TARGET_COUNT * STEP ** 4.4)
-    code, figures, _ = trim.search(Context())
+    code, figures, _ = trim.fresh_search(Context())
     assert code == 12
     assert figures["trim_count_model"] == pytest.approx(trim.TARGET_COUNT * STEP ** 0.4)
 
@@ -197,9 +197,9 @@ def test_search_scales_gm_by_the_unity_frequency(monkeypatch):
 def test_search_runs_its_decks_on_a_given_netlist(monkeypatch):
     stub = Stub(monkeypatch)
     context = Context()
-    trim.search(context)
+    trim.fresh_search(context)
     assert stub.netlist == context.netlist
-    trim.search(context, netlist=Path("/nonexistent/denflf.sp"))
+    trim.fresh_search(context, netlist=Path("/nonexistent/denflf.sp"))
     assert stub.netlist == Path("/nonexistent/denflf.sp")
     assert context.netlist == Path("/nonexistent/extracted.spice")
 
@@ -211,3 +211,98 @@ def test_trimmed_keeps_a_forced_code(monkeypatch):
     monkeypatch.setenv("DENFLF_CODE", "32")
     with pytest.raises(bench.BenchError, match="outside"):
         trim.trimmed(Context())
+
+
+# ------------------------------------------------------------------------------
+# Stored searches
+# ------------------------------------------------------------------------------
+
+HEADER = """* ss_hot
+.lib /kit/cornerMOSlv.lib mos_ss
+.temp 125
+.param vdd=1.08
+"""
+
+
+class CornerContext(bench.Context):
+    def __init__(self, folder, netlist, header=HEADER):
+        self.folder, self.netlist, self.header = folder, netlist, header
+
+
+@pytest.fixture
+def project(tmp_path):
+    for name, text in (("circuits/denflf.sp", ".subckt denflf\n.ends\n"), ("benches/trim.py", "# search\n"),
+                       ("model/gm_ota.va", "// model\n"), ("build/model/gm_ota.osdi", "osdi")):
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / name).write_text(text)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* The cells of bench ac\n.subckt biquad\n.ends\n")
+    return tmp_path, netlist
+
+
+class Counted:
+    def __init__(self, monkeypatch, root):
+        self.calls = []
+        monkeypatch.setattr(trim.bench, "ROOT", root)
+        monkeypatch.setattr(trim, "fresh_search", self.search)
+
+    def search(self, context, netlist=None):
+        self.calls.append(context.header)
+        return 20 + len(self.calls), {"trim_code": 20 + len(self.calls)}, (context.at_trim_conditions(), {"f_unity": 2e6})
+
+
+def test_corners_of_one_process_share_a_search(monkeypatch, project, capsys):
+    root, netlist = project
+    counted = Counted(monkeypatch, root)
+    cold = HEADER.replace("* ss_hot", "* ss_cold").replace(".temp 125", ".temp -40")
+    first = trim.search(CornerContext(root / "run" / "spec" / "ac" / "ss_hot", netlist))
+    other = netlist.with_name("thd.spice")
+    other.write_text(netlist.read_text().replace("bench ac", "bench thd"))
+    second = trim.search(CornerContext(root / "run" / "spec" / "thd" / "ss_cold", other, cold))
+    assert first == second and first[0] == 21
+    assert counted.calls == [HEADER]
+    assert f"taken from {root / 'run' / 'spec' / 'ac' / 'ss_hot' / 'trim'}" in capsys.readouterr().out
+    assert len(list((root / "run" / "trim").glob("*.pickle"))) == 1
+
+
+def test_a_bench_outside_a_signoff_run_searches_alone(monkeypatch, project):
+    root, netlist = project
+    counted = Counted(monkeypatch, root)
+    assert trim.run_store(root / "run" / "spec" / "ac" / "tt") == root / "run" / "trim"
+    assert trim.run_store(root / "bench") is None
+    trim.search(CornerContext(root / "bench", netlist))
+    trim.search(CornerContext(root / "bench", netlist))
+    assert len(counted.calls) == 2
+
+
+def test_another_process_or_source_makes_its_own_search(monkeypatch, project):
+    root, netlist = project
+    counted = Counted(monkeypatch, root)
+    cache = root / "build" / "trim"
+    assert trim.search(CornerContext(root / "ss", netlist), cache=cache)[0] == 21
+    tt = HEADER.replace("mos_ss", "mos_tt")
+    assert trim.search(CornerContext(root / "tt", netlist), cache=cache)[0] == 21
+    assert trim.search(CornerContext(root / "tt", netlist, tt), cache=cache)[0] == 22
+    (root / "circuits" / "denflf.sp").write_text(".subckt denflf\nr1 a b 1k\n.ends\n")
+    assert trim.search(CornerContext(root / "ss", netlist), cache=cache)[0] == 23
+    netlist.write_text(netlist.read_text().replace(".ends", "m1 d g s b n\n.ends"))
+    assert trim.search(CornerContext(root / "ss", netlist), cache=cache)[0] == 24
+    assert len(counted.calls) == 4
+
+
+def test_a_garbled_stored_search_fails(monkeypatch, project):
+    root, netlist = project
+    Counted(monkeypatch, root)
+    cache = root / "build" / "trim"
+    trim.search(CornerContext(root / "ss", netlist), cache=cache)
+    stored, = cache.glob("*.pickle")
+    stored.write_bytes(b"not a search")
+    with pytest.raises(bench.BenchError, match="cannot be read"):
+        trim.search(CornerContext(root / "ss", netlist), cache=cache)
+
+
+def test_a_missing_netlist_fails(monkeypatch, project):
+    root, netlist = project
+    Counted(monkeypatch, root)
+    with pytest.raises(OSError):
+        trim.search(CornerContext(root / "ss", root / "missing.spice"), cache=root / "build" / "trim")

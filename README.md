@@ -123,7 +123,7 @@ The commands below run from the project root on a fresh machine.
 | `make mbench` | runs the model bench at the four corners one after another (3 to 7 minutes each) into build/records/mbench, the parameter sets of the model records |
 | `make records` | runs the records on the behavioural model that CI does not (100 mismatch samples at tt with the yield of the ripple and fc rows, THD and tone gain against input level with the integrator bench's compression, the full band from 0.1 to 20 MHz, the test oscillation with the Verilated counter) and writes each into doc/model_records.rst with its plot; `MBENCH=DIR MBENCH_RUN="..."` takes the parameter sets from earlier model bench runs. Each part is also a target of its own (records-montecarlo, records-thd, records-fullband, records-testmode). About 3 minutes, mostly the integrator bench |
 | `make flow` | takes the test counter through the OpenROAD flow on ihp-sg13g2 (flow/) and prints its route violations and its setup and hold slack at the slow and fast corners with a 5% derate |
-| `make test` | runs the unit tests (pytest), draws the biquad, then runs `signoff run` whole on each configuration in signoff/ |
+| `make test` | runs the unit tests (pytest), draws the biquad, then runs `signoff run` whole on each configuration in signoff/, the configurations side by side, and prints each run's log (build/logs) once all have ended |
 | `make model` | compiles the Verilog-A transconductor of model/ with OpenVAF into build/model/ |
 | `signoff sim signoff/denflf.toml model --corner tt` | builds the model from block decks at the corner, trims it at 27 C and 1.2 V, and prints its fc error against one transistor AC at the same code, its ripple and Q0 beside the transistors' and the Q0 of each model biquad alone (about 3 minutes of one core at tt and 6 to 7 at the other corners) |
 | `python3 model/run_model.py --blocks DIR... --transistors DIR` | runs the model's AC with parameters from the integrator, family and unitgm bench folders of `signoff sim` at the ac bench's code, and prints its fc, ripple and Q0 beside the transistors' |
@@ -132,7 +132,7 @@ CI runs `.ci/run`, which checks the tools, installs the Python packages of requi
 
 ## 4 Sign-off
 
-The project needs `signoff`, the sign-off tool installed on the machine (`signoff help`). It judges the benches of signoff/denflf.toml against the locked limits in signoff/denflf.limits.toml at the corners tt, ss_hot, ss_cold and ff_cold, with eight fixed-seed mismatch samples at tt, and the drawn biquad of signoff/denflf_biquad.toml (DRC, LVS, extraction and the resonator bench on the extracted netlist) against signoff/denflf_biquad.limits.toml. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure listed in signoff/pending and is not signed off.
+The project needs `signoff`, the sign-off tool installed on the machine (`signoff help`). It judges the benches of signoff/denflf.toml against the locked limits in signoff/denflf.limits.toml at the corners tt, ss_hot, ss_cold and ff_cold, with eight fixed-seed mismatch samples at tt, and the drawn biquad of signoff/denflf_biquad.toml (DRC, LVS, extraction and the resonator bench on the extracted netlist) against signoff/denflf_biquad.limits.toml. The trim search runs once in a build for each model corner (process and passives) and each mismatch sample, because the tester trims at 27 C and 1.2 V at every corner. The first bench of a signoff run that needs it makes it, and the others of that run read it from the run's trim folder (build/signoff/NAME/trim), keyed by the search's header, netlist and sources, and print the run folder that holds its decks. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure listed in signoff/pending and is not signed off.
 
 ## 5 Exceptions
 
