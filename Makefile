@@ -9,8 +9,8 @@ JOBS      ?= $(shell nproc)
 LOG_DIR   := build/logs
 
 # The drawn biquad's run shares the machine with the whole filter's, whose
-# test-mode transients are the longest part of CI, so it takes two cores.
-JOBS_denflf_biquad ?= 2
+# test-mode transients are the longest part of CI, so it takes one core.
+JOBS_denflf_biquad ?= 1
 jobs_of = $(or $(JOBS_$(basename $(notdir $1))),$(JOBS))
 log_of  = $(LOG_DIR)/$(basename $(notdir $1)).log
 AC_TT     := build/signoff/denflf.sim.ac/spec/ac/tt

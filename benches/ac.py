@@ -2,6 +2,8 @@
 # ac.py : trimmed frequency response of the whole filter
 # ==============================================================================
 
+import os
+
 import filter as bench
 import measure
 import trim
@@ -37,12 +39,22 @@ def ac():
     }
     values |= resonators(response)
 
-    # gain and centre at the ends and middle of the trim range
+    # gain and centre at the ends and middle of the trim range, at the
+    # corners; no row reads them at a mismatch sample
+    if os.environ.get("SIGNOFF_SEED"):
+        print("note: trim-range ACs (codes 0, 16 and 31) run at the corners, not at a mismatch sample")
+    else:
+        values |= trim_range(context)
+    bench.report(values)
+
+
+def trim_range(context):
+    found = {}
     for code in (0, 16, 31):
         fixed = bench.ac_response(context, f"ac_code{code}", context.header, code, 0.8e6, 4.5e6, per_decade=300)
-        values[f"gain_code{code}_db"] = measure.passband_peak_db(fixed["freq"], fixed["out"])
-        values[f"fc_code{code}_mhz"] = measure.centre_frequency(fixed["freq"], fixed["out"]) / 1e6
-    bench.report(values)
+        found[f"gain_code{code}_db"] = measure.passband_peak_db(fixed["freq"], fixed["out"])
+        found[f"fc_code{code}_mhz"] = measure.centre_frequency(fixed["freq"], fixed["out"]) / 1e6
+    return found
 
 
 if __name__ == "__main__":

@@ -1137,5 +1137,6 @@ The trim search is therefore made once in a signoff run for each model
 corner and mismatch sample, because the tester trims at 27 C and 1.2 V
 whatever the corner, and the other benches of the run read it from the
 run's own folder. That leaves 11 searches of the 36, as ss_hot and ss_cold
-share theirs. The two configurations now run side by side, the drawn
-biquad's on two cores.
+share theirs. The trim-range ACs at codes 0, 16 and 31, which no row
+reads, run at the four corners and no longer at the mismatch samples. The
+two configurations now run side by side, the drawn biquad's on one core.
